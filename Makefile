@@ -1,0 +1,33 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/lipsplitcolumn.toml
+CORNER ?= tt
+
+RTL := rtl/channel_logic.sv
+COSIM := build/rtl/channel_cosim
+
+.PHONY: all channel unit test pending clean
+
+all: $(COSIM)
+
+$(COSIM): rtl/channel_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ rtl/channel_cosim.sv $(RTL)
+
+# main sequence at one corner, slice by slice
+channel: all
+	signoff sim $(MAIN) channel --corner $(CORNER)
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+test: all unit
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

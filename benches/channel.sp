@@ -1,0 +1,52 @@
+lipsplitcolumn channel: main sequence with the logic in d_cosim
+
+.include $ROOT/blocks/channel.sp
+.model channel_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_cosim"]
+
+* the INT handover lags the clock edge by the bridges and the switch drivers, so each
+* pulse is aligned to that handover rather than to the edge itself
+.param tslice=2.5n
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+vclock clock 0 pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
+rclock clock clk 50
+vreset reset 0 pwl(0 0 1.05u 0 1.051u {vdd})
+rreset reset rst_n 1k
+
+* trim at 16, nominal
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* detector line
+isignal line 0 pwl(0 0
++ {tslice+1.5000e-6} 0 {tslice+1.5010e-6} 0.4e-6 {tslice+1.5500e-6} 0.4e-6 {tslice+1.5510e-6} 0
++ {tslice+1.6000e-6} 0 {tslice+1.6010e-6} 3e-6 {tslice+1.6500e-6} 3e-6 {tslice+1.6510e-6} 0
++ {tslice+1.7000e-6} 0 {tslice+1.7010e-6} 6.2e-6 {tslice+1.7500e-6} 6.2e-6 {tslice+1.7510e-6} 0
++ {tslice+1.8000e-6} 0 {tslice+1.8010e-6} 12e-6 {tslice+1.8500e-6} 12e-6 {tslice+1.8510e-6} 0
++ {tslice+1.9000e-6} 0 {tslice+1.9010e-6} 30e-6 {tslice+1.9500e-6} 30e-6 {tslice+1.9510e-6} 0
++ {tslice+2.0000e-6} 0 {tslice+2.0010e-6} 40e-6 {tslice+2.0500e-6} 40e-6 {tslice+2.0510e-6} 0
++ {tslice+2.2000e-6} 0 {tslice+2.2010e-6} 64e-6 {tslice+2.2500e-6} 64e-6 {tslice+2.2510e-6} 0
++ {tslice+2.3000e-6} 0 {tslice+2.3010e-6} 96e-6 {tslice+2.3500e-6} 96e-6 {tslice+2.3510e-6} 0
++ {tslice+2.4000e-6} 0 {tslice+2.4010e-6} 120e-6 {tslice+2.4500e-6} 120e-6 {tslice+2.4510e-6} 0
++ {tslice+2.5000e-6} 0 {tslice+2.5010e-6} 180e-6 {tslice+2.5500e-6} 180e-6 {tslice+2.5510e-6} 0)
+cline line 0 10p
+rline line in 50
+
+xdut in clk rst_n trim0 trim1 trim2 trim3 trim4 capid0 capid1 exponent0 exponent1 exponent2
++ mantissa0 mantissa1 mantissa2 mantissa3 valid vdd 0 channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
++ v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
+tran 0.2n 3.1u 0 1n
+wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
++ v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)
++ v(xdut.cap03) i(vdd)
+.endc
+.end

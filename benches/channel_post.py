@@ -1,0 +1,201 @@
+"""Main-sequence figures of the channel bench, from the waveforms that it writes."""
+
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 100e-9
+FIRST_EDGE = 1.1e-6
+SAMPLE_DELAY = 50e-9
+PIPELINE = 3
+
+# charge of each slice of the main sequence
+SEQUENCE = [
+    0.0, 0.0, 0.0, 0.0,
+    20e-15, 150e-15, 310e-15, 600e-15, 1.5e-12, 2e-12, 0.0,
+    3.2e-12, 4.8e-12, 6e-12, 9e-12, 0.0,
+]
+
+CAPACITANCE = [0.54e-12, 0.54e-12, 0.54e-12, 0.54e-12, 1.08e-12]
+SHARE = [8 / 16, 4 / 16, 2 / 16, 1 / 16, 1 / 16]
+
+OUTPUTS = (["capid%d" % k for k in range(2)] + ["exponent%d" % k for k in range(3)]
+           + ["mantissa%d" % k for k in range(4)] + ["valid"])
+
+
+class InputError(Exception):
+    pass
+
+
+def pedestals(vdd):
+    """Nominal drop of each range with no signal: range 0 trimmed to the window floor."""
+    floor = vdd / 6
+    quiescent = floor * CAPACITANCE[0] / SHARE[0]
+    return [quiescent * SHARE[r] / CAPACITANCE[r] for r in range(5)]
+
+
+def bin_charge(vdd, exponent):
+    """Input charge of one mantissa step in a range."""
+    return (vdd / 6 / 16) * CAPACITANCE[exponent] / SHARE[exponent]
+
+
+def nominal_code(vdd, charge):
+    floor, top = vdd / 6, vdd / 3
+    lsb = floor / 16
+    pedestal = pedestals(vdd)
+    for r in range(5):
+        drop = pedestal[r] + charge * SHARE[r] / CAPACITANCE[r]
+        if drop <= top or r == 4:
+            mantissa = int(np.floor((drop - floor) / lsb))
+            return r, min(max(mantissa, 0), 15)
+    raise AssertionError
+
+
+def decode(vdd, exponent, mantissa):
+    """Charge at the centre of a code's bin on the nominal transfer function."""
+    floor = vdd / 6
+    lsb = floor / 16
+    drop = floor + (mantissa + 0.5) * lsb
+    return (drop - pedestals(vdd)[exponent]) * CAPACITANCE[exponent] / SHARE[exponent]
+
+
+def normal_name(name):
+    name = name.lower().replace("xdut.", "")
+    if name in ("vdd#branch", "i(vdd)"):
+        return "i(vdd)"
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_waves(path):
+    if not os.path.isfile(path):
+        raise InputError("missing %s" % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or header[0] != "time" or not rows:
+        raise InputError("no header or no data in %s" % path)
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise InputError("unparsed line in %s: %s" % (path, error))
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise InputError("ragged table in %s" % path)
+    names = [normal_name(name) for name in header]
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def sample(waves, name, time):
+    if name not in waves:
+        raise InputError("no column %s" % name)
+    if time > waves["time"][-1] or time < waves["time"][0]:
+        raise InputError("sample at %g s lies outside the run" % time)
+    return float(np.interp(time, waves["time"], waves[name]))
+
+
+def read_codes(waves, vdd, count):
+    """Output word of each slice, sampled mid-period after the pipeline delay."""
+    slices = []
+    for k in range(count):
+        time = FIRST_EDGE + (k + PIPELINE) * PERIOD + SAMPLE_DELAY
+        bits = {}
+        undecided = False
+        for name in OUTPUTS:
+            level = sample(waves, name, time)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                undecided = True
+            bits[name] = level > vdd / 2
+        slices.append({
+            "capid": bits["capid0"] + 2 * bits["capid1"],
+            "exponent": sum(bits["exponent%d" % k] << k for k in range(3)),
+            "mantissa": sum(bits["mantissa%d" % k] << k for k in range(4)),
+            "valid": bits["valid"] and not undecided,
+        })
+    return slices
+
+
+def code_errors(vdd, slices, charges):
+    """Slices decoded more than two bins (of the coarser range) from their charge."""
+    errors = 0
+    for word, charge in zip(slices, charges):
+        exponent = min(word["exponent"], 4)
+        coarser = max(exponent, nominal_code(vdd, charge)[0])
+        if abs(decode(vdd, exponent, word["mantissa"]) - charge) > 2 * bin_charge(vdd, coarser):
+            errors += 1
+    return errors
+
+
+def function_errors(vdd, slices, charges):
+    errors = 0
+    for k, (word, charge) in enumerate(zip(slices, charges)):
+        if word["capid"] != k % 4:
+            errors += 1
+        if not word["valid"] or word["exponent"] > 4:
+            errors += 1
+        if charge == 0 and word["exponent"] != 0:
+            errors += 1
+    decoded = [(charge, decode(vdd, min(word["exponent"], 4), word["mantissa"]))
+               for word, charge in zip(slices, charges)]
+    decoded.sort(key=lambda pair: pair[0])
+    for (charge_low, low), (charge_high, high) in zip(decoded, decoded[1:]):
+        if charge_high > charge_low and high < low:
+            errors += 1
+    return errors
+
+
+def capid_spread_lsb(waves, vdd):
+    """Greatest difference of the held range 0 drops of the four empty slices."""
+    lsb = vdd / 6 / 16
+    drops = []
+    for capid in range(4):
+        time = FIRST_EDGE + (capid + 1) * PERIOD + 45e-9
+        drops.append(vdd - sample(waves, "cap0%d" % capid, time))
+    return (max(drops) - min(drops)) / lsb
+
+
+def power_mw(waves, vdd):
+    time = waves["time"]
+    if "i(vdd)" not in waves:
+        raise InputError("no supply current")
+    start = FIRST_EDGE
+    stop = FIRST_EDGE + (len(SEQUENCE) + PIPELINE) * PERIOD
+    if time[-1] < stop:
+        raise InputError("the run ends before the sequence does")
+    mask = (time >= start) & (time <= stop)
+    current = -np.trapezoid(waves["i(vdd)"][mask], time[mask]) / (time[mask][-1] - time[mask][0])
+    return vdd * current * 1e3
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("channel_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        waves = read_waves(os.path.join(folder, "channel_waves.txt"))
+        slices = read_codes(waves, vdd, len(SEQUENCE))
+        figures = {
+            "code_errors": code_errors(vdd, slices, SEQUENCE),
+            "function_errors": function_errors(vdd, slices, SEQUENCE),
+            "capid_spread_lsb": capid_spread_lsb(waves, vdd),
+            "power_mw": power_mw(waves, vdd),
+        }
+    except InputError as error:
+        print("channel_post: %s" % error, file=sys.stderr)
+        return 1
+    for k, (word, charge) in enumerate(zip(slices, SEQUENCE)):
+        print("slice %d: %7.1f fC  capid %d  code (%d, %2d)  decoded %7.1f fC%s" % (
+            k, charge * 1e15, word["capid"], word["exponent"], word["mantissa"],
+            decode(vdd, min(word["exponent"], 4), word["mantissa"]) * 1e15,
+            "" if word["valid"] else "  invalid"))
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
