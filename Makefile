@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all channel unit test pending clean
+.PHONY: all channel logic-bench unit test pending clean
 
 all: $(COSIM)
 
@@ -16,6 +16,14 @@ $(COSIM): rtl/channel_cosim.sv $(RTL)
 # main sequence at one corner, slice by slice
 channel: all
 	signoff sim $(MAIN) channel --corner $(CORNER)
+
+# self-checking logic testbench and reset test
+logic-bench: build/logic/channel_logic_tb
+	vvp -n $<
+
+build/logic/channel_logic_tb: tests/logic/channel_logic_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ tests/logic/channel_logic_tb.sv $(RTL)
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -1,9 +1,9 @@
 * flash converter of the mantissa
 
 * logic gates
-.subckt flash_inverter in out vdd vss wn=0.42 wp=0.84 ln=0.15 lp=0.15
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.subckt flash_inverter in out vdd vss wn=0.42 wp=0.84 lengthn=0.15 lengthp=0.15
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lengthn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lengthp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
 .subckt flash_nand a b out vdd vss wn=0.84 wp=0.84
@@ -28,24 +28,24 @@ xin1 clk clk_n vdd vss flash_inverter wn=0.84 wp=1.68
 xin2 clk_n ck vdd vss flash_inverter wn=1.68 wp=3.36
 
 * slow inverters, about 6 ns in all
-xdl1 ck dl1 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl2 dl1 dl2 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl3 dl2 dl3 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl4 dl3 dl4 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl5 dl4 dl5 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl6 dl5 dl6 vdd vss flash_inverter ln=1.5 lp=1.5
+xdl1 ck dl1 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl2 dl1 dl2 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl3 dl2 dl3 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl4 dl3 dl4 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl5 dl4 dl5 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl6 dl5 dl6 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
 xsn1 dl6 sense_n vdd vss flash_inverter wn=0.84 wp=1.68
 xsn2 sense_n sense vdd vss flash_inverter wn=1.68 wp=3.36
 
 * precharge starts after sense has opened and ends with the rising edge
-xdl7 dl6 dl7 vdd vss flash_inverter ln=1.5 lp=1.5
-xdl8 dl7 dl8 vdd vss flash_inverter ln=1.5 lp=1.5
+xdl7 dl6 dl7 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl8 dl7 dl8 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
 xpre ck dl8 pre vdd vss flash_nor
 xpr1 pre precharge_n vdd vss flash_inverter wn=0.84 wp=1.68
 
 * fire about 1 ns after the falling edge
-xfi1 ck fi1 vdd vss flash_inverter ln=0.5 lp=0.5
-xfi2 fi1 fi2 vdd vss flash_inverter ln=0.5 lp=0.5
+xfi1 ck fi1 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
+xfi2 fi1 fi2 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
 xfi3 fi2 fi3 vdd vss flash_inverter
 xfi4 fi3 fire vdd vss flash_inverter wn=2.52 wp=5.04
 

@@ -1,0 +1,125 @@
+* bias reference and pedestal trim
+
+* logic gates
+.subckt trim_inverter in out vdd vss wn=0.42 wp=0.84
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+.subckt trim_nor a b out vdd vss
+xmna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends
+
+* non-overlapping phases
+* phase1 resets the reference capacitor to vdd while clk is high, phase2 dumps
+* it into the held node while clk is low. Each phase waits until the other's
+* switch gate has been back at vdd for three gate delays.
+.subckt trim_phases clk reset_n dump_n vdd vss
+xin1 clk clk_n vdd vss trim_inverter
+xin2 clk_n clk_buffered vdd vss trim_inverter
+
+xnor1 clk_n phase2_late phase1 vdd vss trim_nor
+xinv1 phase1 reset_n vdd vss trim_inverter wn=0.84 wp=1.68
+xdel1a reset_n reset_a vdd vss trim_inverter
+xdel1b reset_a reset_b vdd vss trim_inverter
+xdel1c reset_b phase1_late vdd vss trim_inverter
+
+xnor2 clk_buffered phase1_late phase2 vdd vss trim_nor
+xinv2 phase2 dump_n vdd vss trim_inverter wn=0.84 wp=1.68
+xdel2a dump_n dump_a vdd vss trim_inverter
+xdel2b dump_a dump_b vdd vss trim_inverter
+xdel2c dump_b phase2_late vdd vss trim_inverter
+.ends
+
+* reference amplifier loop
+* The held node is the source of a pfet follower, so its pole sits near gm/C
+* and the loop can be fast enough to settle within a few microseconds.
+* sense and node are joined in trim_dac and apart only in the loop-gain testbench.
+.subckt trim_reference sense node vtop mirror vdd vss
+
+* supply-independent start bias
+xmstart nbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, about 0.5 uA with no reference running
+xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin1 left vtop tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ moderate inversion for slew at low gm
+xmin2 amp sense tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmload1 left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload2 amp left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccomp vss amp vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.5 pf dominant pole
+
+* level shift to the follower gate
+xmshift vdd amp gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmshiftbias gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower and reference diode
+xmfollow mirror gate node vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xchold vss node vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pf keeps the dump ripple near 30 mv
+xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 64 trim units of 0.5/2
+xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf, a mos gate near threshold would give little
+.ends
+
+.subckt trim_dac clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss
+
+* switch phases
+xphases clk reset_n dump_n vdd vss trim_phases
+
+* switched-capacitor reference
+xcref top vdd sky130_fd_pr__cap_mim_m3_1 w=16.28 l=16.28  $ 0.54 pf, equal to a range 0 to 3 capacitor
+xsreset top reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsdump held dump_n top vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xloop held held vtop diode vdd vss trim_reference
+
+* gate filter
+xrfilter diode vdd mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 150 kohm
+xcfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf
+
+* bias sinks
+xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=49.4 l=2 ad=14.33 as=14.33 pd=99.38 ps=99.38  $ 5 uA
+xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=19.75 l=2 ad=5.73 as=5.73 pd=40.08 ps=40.08  $ 2 uA
+xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=49.4 l=2 ad=14.33 as=14.33 pd=99.38 ps=99.38  $ 5 uA
+xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=98.8 l=2 ad=28.65 as=28.65 pd=198.18 ps=198.18  $ 10 uA
+
+* trim bits
+xtb0 trim0 bit0_n vdd vss trim_inverter
+xtc0 bit0_n bit0 vdd vss trim_inverter
+xtb1 trim1 bit1_n vdd vss trim_inverter
+xtc1 bit1_n bit1 vdd vss trim_inverter
+xtb2 trim2 bit2_n vdd vss trim_inverter
+xtc2 bit2_n bit2 vdd vss trim_inverter
+xtb3 trim3 bit3_n vdd vss trim_inverter
+xtc3 bit3_n bit3 vdd vss trim_inverter
+xtb4 trim4 bit4_n vdd vss trim_inverter
+xtc4 bit4_n bit4 vdd vss trim_inverter
+
+* gate switches
+* The bit sinks are switched at the gate because only 0.2 V is left across them.
+xgp0 mirror bit0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn0 gate0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgp1 mirror bit1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn1 gate1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgp2 mirror bit2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn2 gate2 bit2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgp3 mirror bit3 gate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn3 gate3 bit3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgp4 mirror bit4 gate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn4 gate4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input sink, 48 fixed units and 1 to 16 per bit
+xmfixed in mirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbit0 in gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmbit1 in gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit2 in gate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbit3 in gate3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbit4 in gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire loads
+cwtop top vss 3f
+cwheld held vss 5f
+cwmirror mirror vss 20f
+cwin in vss 10f
+.ends

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who saw only the
+specification and the plan. Each row below is a failing case that they showed,
+with the change that the plan took and the run that covers it. Rows R1 to R10
+come from the first review and rows S1 and S2 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - After a 2 pC pulse, range 0 is clamped with about 0.7 V of drop and
+       hands 0.74 V times its 30 fF output parasitic (22 fC, 1.1 %) to the
+       empty next slice, so carry reaches about 2 % against 1.5 %.
+     - high
+     - Common-gate nfet_01v8_lvt INT switches with their gates at vdd hold each
+       range output near vdd minus Vgs whatever the capacitor drop. The out0
+       parasitic is held under 20 fF with at most 0.25 V of handover step.
+     - carry bench at every corner
+   * - R2
+     - Units of 10 um2 sit in weak inversion at 1 pC, so the range 3 to 4
+       ratio has a sigma of 3.9 % and 20 samples all pass 8 % with a
+       probability of only 0.29.
+     - high
+     - Unit area of at least 25 um2 and sixteen separate instances, so each
+       draws its own mismatch.
+     - split_ratio_mismatch, 20 samples at each corner
+   * - R3
+     - At ss, 1.71 V and 0 C one clamp device cannot both leak under 1 nA at
+       the window top and hold the range output at 0.8 V with 93 uA.
+     - high
+     - Clamp leakage bound of 20 nA at the window top, `in` at most 0.40 V
+       with a weak-inversion LVT booster, and a replica-biased clamp on each
+       range output.
+     - linearity at the top of ranges 3 and 4, the 9 pC pulse of the main
+       sequence
+   * - R4
+     - With the kit's low MIM corner, 1 pF becomes 0.882 pF and range 4 tops
+       out at 8.6 pC at 1.89 V, so 9 pC reads (4, 15).
+     - high
+     - Every integrating capacitor drawn 8 % large, keeping range 4 at twice
+       the others. Superseded by S2.
+     - main sequence 9 pC pulse at ff_hot
+   * - R5
+     - The range comparator and the flash see different amounts of charge
+       sharing, so range r+1 starts 6 mV below the flash floor and the
+       reconstruction misses at 300 fC by 25.6 fC against 22 fC.
+     - high
+     - Every sensing node is precharged to the window-top tap, which is the
+       fixed point of the charge sharing, and each range comparator has its
+       own tap.
+     - main sequence pulses at 310 fC and 4.8 pC, model sweep (pending)
+   * - R6
+     - A range select registered on the edge that closes the sensing switches
+       shares the mux node with the previous slice's range for 1 to 2 ns,
+       which reads a 3.2 pC pulse 0.72 LSB high after an empty slice.
+     - medium
+     - The select is registered at the start of the DIG period while every mux
+       node is still precharged, and the sensing switches close a few
+       nanoseconds later, so no node carries a previous range.
+     - main sequence (empty then 3.2 pC, 600 fC then 1.5 pC)
+   * - R7
+     - Range 0 clamps at the same level after 2 pC and after 9 pC, so a model
+       with one carry fraction fitted at 2 pC predicts 77 fC too much after
+       9 pC.
+     - high
+     - The model carries charge per range as the output parasitic times its
+       voltage step.
+     - model_agreement (model pending)
+   * - R8
+     - A pedestal trimmed to 0.328 V hands range 0 over at 272 fC and range
+       1's first bin becomes 13.7 % of the charge.
+     - medium
+     - Range 0's pedestal is trimmed to the window floor as the flash sees it,
+       rounding the code down.
+     - model bench (pending)
+   * - R9
+     - With rst_n held, CapID 0 integrates with no reset and reads (3, 6) in
+       its first empty slice.
+     - medium
+     - While rst_n is low every reset switch is on and CapID 0's INT switch
+       feeds its reset pfet. The first integration starts at the first edge
+       after release and `valid` stays low for three results.
+     - channel bench, which holds rst_n for 1 us after the supply ramp
+   * - R10
+     - A DNL ramp fine enough for 0.1 LSB takes about 45 CPU minutes a sample.
+     - medium
+     - Each threshold is found by bisection with one-period transients.
+     - dnl bench, 10 samples at tt
+   * - S1
+     - The break-before-make gap between INT switches is dead time. A 9 pC
+       pulse centred on a slice boundary sends 29 fC of range 3's current into
+       the clamp during a 3 ns gap, 0.47 pC at the input, which neither slice
+       reads.
+     - high
+     - The INT switches cross over, so the next switch closes before the last
+       one opens, and no slice current reaches a clamp.
+     - carry and split benches at the handover
+   * - S2
+     - The 8 % capacitor margin of R4 was checked only at 1.89 V. With MIM
+       12 % low at 1.71 V range 4 spans 16 x 0.950 pF x 0.552 V = 8.4 pC, so
+       9 pC saturates at (4, 15).
+     - high
+     - To be decided in the design, see the notes.
+     - recorded sweep of low MIM at 1.71 V (pending)
