@@ -16,6 +16,7 @@ $(COSIM): rtl/channel_cosim.sv $(RTL)
 # main sequence at one corner, slice by slice
 channel: all
 	signoff sim $(MAIN) channel --corner $(CORNER)
+	@grep "^slice" build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
 
 # self-checking logic testbench and reset test
 logic-bench: build/logic/channel_logic_tb

@@ -46,8 +46,7 @@ xpr1 pre precharge_n vdd vss flash_inverter wn=0.84 wp=1.68
 * fire about 1 ns after the falling edge
 xfi1 ck fi1 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
 xfi2 fi1 fi2 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
-xfi3 fi2 fi3 vdd vss flash_inverter
-xfi4 fi3 fire vdd vss flash_inverter wn=2.52 wp=5.04
+xfi3 fi2 fire vdd vss flash_inverter wn=2.52 wp=5.04
 
 cwsense sense vss 10f
 cwsensen sense_n vss 10f
@@ -55,18 +54,20 @@ cwfire fire vss 30f
 cwpre precharge_n vss 10f
 .ends
 
-* transmission gate with its own gate driver
-.subckt flash_switch a b ctrl enable vdd vss
-xand ctrl enable on_n vdd vss flash_nand wn=0.42 wp=0.42
-xinv on_n on vdd vss flash_inverter
+* transmission gate
+.subckt flash_switch a b on on_n vdd vss
 xmn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-* control input buffer
-.subckt flash_buffer2 in out vdd vss
-xi1 in mid vdd vss flash_inverter
-xi2 mid out vdd vss flash_inverter wn=0.84 wp=1.68
+* switch gate driver, on while its control input and sense are both high
+.subckt flash_driver ctrl sense on on_n vdd vss
+xi1 ctrl mid vdd vss flash_inverter
+xi2 mid ctrl_buffered vdd vss flash_inverter
+xand ctrl_buffered sense on_n vdd vss flash_nand
+xinv on_n on vdd vss flash_inverter wn=0.84 wp=1.68
+cwon on vss 5f
+cwonn on_n vss 5f
 .ends
 
 * resistor ladder
@@ -179,10 +180,10 @@ xu3 n2 b vss flash_unit
 .subckt flash_buffer inp inn out ib vdd vss
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 uA tail
-xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; offset 0.7 mV
-xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for gain and offset
-xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.9 mV pair offset, about 20 ff seen at inp
+xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; low vt keeps the output saturated up to 1.5 v, area for 0.6 mV
+xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends
 
 * preamplifier with resistor loads, gain about 8
@@ -215,8 +216,7 @@ xpre inp inn pp pn nbias vdd vss flash_preamp
 xarm pp pn fire on op vdd vss flash_strongarm
 xsr1 on qn q vdd vss flash_nand
 xsr2 op q qn vdd vss flash_nand
-xdr1 q q_n vdd vss flash_inverter
-xdr2 q_n out vdd vss flash_inverter wn=0.84 wp=1.68
+xdr qn out vdd vss flash_inverter wn=0.84 wp=1.68
 .ends
 
 .subckt flash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
@@ -225,54 +225,54 @@ xdr2 q_n out vdd vss flash_inverter wn=0.84 wp=1.68
 + vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss
 
 * bias
-xmd ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbuf ib_buffer ib_flash vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpre nbias ib_flash vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbuf ib_buffer ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpre nbias ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwbias nbias vss 50f
 
 xtiming clk sense sense_n fire precharge_n vdd vss flash_timing
 xladder vtop vr0 vr1 vr2 vr3 vr4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash_ladder
 
-* control inputs
-xbd0 dig0 d0 vdd vss flash_buffer2
-xbd1 dig1 d1 vdd vss flash_buffer2
-xbd2 dig2 d2 vdd vss flash_buffer2
-xbd3 dig3 d3 vdd vss flash_buffer2
-xbs0 sel0 s0 vdd vss flash_buffer2
-xbs1 sel1 s1 vdd vss flash_buffer2
-xbs2 sel2 s2 vdd vss flash_buffer2
-xbs3 sel3 s3 vdd vss flash_buffer2
-xbs4 sel4 s4 vdd vss flash_buffer2
+* switch drivers
+xdd0 dig0 sense d0 d0_n vdd vss flash_driver
+xdd1 dig1 sense d1 d1_n vdd vss flash_driver
+xdd2 dig2 sense d2 d2_n vdd vss flash_driver
+xdd3 dig3 sense d3 d3_n vdd vss flash_driver
+xds0 sel0 sense s0 s0_n vdd vss flash_driver
+xds1 sel1 sense s1 s1_n vdd vss flash_driver
+xds2 sel2 sense s2 s2_n vdd vss flash_driver
+xds3 sel3 sense s3 s3_n vdd vss flash_driver
+xds4 sel4 sense s4 s4_n vdd vss flash_driver
 
 * mux level 1, capid
-xm00 cap00 m0 d0 sense vdd vss flash_switch
-xm01 cap01 m0 d1 sense vdd vss flash_switch
-xm02 cap02 m0 d2 sense vdd vss flash_switch
-xm03 cap03 m0 d3 sense vdd vss flash_switch
-xm10 cap10 m1 d0 sense vdd vss flash_switch
-xm11 cap11 m1 d1 sense vdd vss flash_switch
-xm12 cap12 m1 d2 sense vdd vss flash_switch
-xm13 cap13 m1 d3 sense vdd vss flash_switch
-xm20 cap20 m2 d0 sense vdd vss flash_switch
-xm21 cap21 m2 d1 sense vdd vss flash_switch
-xm22 cap22 m2 d2 sense vdd vss flash_switch
-xm23 cap23 m2 d3 sense vdd vss flash_switch
-xm30 cap30 m3 d0 sense vdd vss flash_switch
-xm31 cap31 m3 d1 sense vdd vss flash_switch
-xm32 cap32 m3 d2 sense vdd vss flash_switch
-xm33 cap33 m3 d3 sense vdd vss flash_switch
-xm40 cap40 m4 d0 sense vdd vss flash_switch
-xm41 cap41 m4 d1 sense vdd vss flash_switch
-xm42 cap42 m4 d2 sense vdd vss flash_switch
-xm43 cap43 m4 d3 sense vdd vss flash_switch
+xm00 cap00 m0 d0 d0_n vdd vss flash_switch
+xm01 cap01 m0 d1 d1_n vdd vss flash_switch
+xm02 cap02 m0 d2 d2_n vdd vss flash_switch
+xm03 cap03 m0 d3 d3_n vdd vss flash_switch
+xm10 cap10 m1 d0 d0_n vdd vss flash_switch
+xm11 cap11 m1 d1 d1_n vdd vss flash_switch
+xm12 cap12 m1 d2 d2_n vdd vss flash_switch
+xm13 cap13 m1 d3 d3_n vdd vss flash_switch
+xm20 cap20 m2 d0 d0_n vdd vss flash_switch
+xm21 cap21 m2 d1 d1_n vdd vss flash_switch
+xm22 cap22 m2 d2 d2_n vdd vss flash_switch
+xm23 cap23 m2 d3 d3_n vdd vss flash_switch
+xm30 cap30 m3 d0 d0_n vdd vss flash_switch
+xm31 cap31 m3 d1 d1_n vdd vss flash_switch
+xm32 cap32 m3 d2 d2_n vdd vss flash_switch
+xm33 cap33 m3 d3 d3_n vdd vss flash_switch
+xm40 cap40 m4 d0 d0_n vdd vss flash_switch
+xm41 cap41 m4 d1 d1_n vdd vss flash_switch
+xm42 cap42 m4 d2 d2_n vdd vss flash_switch
+xm43 cap43 m4 d3 d3_n vdd vss flash_switch
 
 * mux level 2, range
-xs0 m0 mux s0 sense vdd vss flash_switch
-xs1 m1 mux s1 sense vdd vss flash_switch
-xs2 m2 mux s2 sense vdd vss flash_switch
-xs3 m3 mux s3 sense vdd vss flash_switch
-xs4 m4 mux s4 sense vdd vss flash_switch
+xs0 m0 mux s0 s0_n vdd vss flash_switch
+xs1 m1 mux s1 s1_n vdd vss flash_switch
+xs2 m2 mux s2 s2_n vdd vss flash_switch
+xs3 m3 mux s3 s3_n vdd vss flash_switch
+xs4 m4 mux s4 s4_n vdd vss flash_switch
 
 * precharge to the window top
 xp0 m0 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

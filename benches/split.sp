@@ -1,0 +1,79 @@
+split ratio of the front end with a 1 pC pulse
+
+.param vdd=1.8
+
+* supply
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* detector line
+iin line vss pwl(0 0 202.5n 0 203.5n 20u 252.5n 20u 253.5n 0)
+cline line vss 10p
+rline line in 50
+
+* bias sinks
+ibias_in in vss 3.24u
+ibias_core ib_core vss 5u
+ibias_bank ib_bank vss 2u
+
+* front end
+xcore in core0 core1 core2 core3 core4 ib_core vdd vss core
+vprobe0 core0 out0 0
+vprobe1 core1 out1 0
+vprobe2 core2 out2 0
+vprobe3 core3 out3 0
+vprobe4 core4 out4 0
+xbank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
++ int0 int1 int2 int3 rst0 rst1 rst2 rst3 ib_bank vdd vss integrator_bank
+
+* sensing loads, one range comparator path and one flash path on every capacitor
+csense00 cap00 vss 50f
+csense01 cap01 vss 50f
+csense02 cap02 vss 50f
+csense03 cap03 vss 50f
+csense10 cap10 vss 50f
+csense11 cap11 vss 50f
+csense12 cap12 vss 50f
+csense13 cap13 vss 50f
+csense20 cap20 vss 50f
+csense21 cap21 vss 50f
+csense22 cap22 vss 50f
+csense23 cap23 vss 50f
+csense30 cap30 vss 50f
+csense31 cap31 vss 50f
+csense32 cap32 vss 50f
+csense33 cap33 vss 50f
+csense40 cap40 vss 50f
+csense41 cap41 vss 50f
+csense42 cap42 vss 50f
+csense43 cap43 vss 50f
+
+* control from the channel logic
+vint0 int0_src vss pwl(0n {vdd} 102n {vdd} 103n 0)
+rint0 int0_src int0 200
+vrst0 rst0_src vss pwl(0n {vdd} 102n {vdd} 103n 0 302n 0 303n {vdd})
+rrst0 rst0_src rst0 200
+vint1 int1_src vss pwl(0n 0 102n 0 103n {vdd} 202n {vdd} 203n 0)
+rint1 int1_src int1 200
+vrst1 rst1_src vss pwl(0n {vdd} 102n {vdd} 103n 0)
+rrst1 rst1_src rst1 200
+vint2 int2_src vss pwl(0n 0 202n 0 203n {vdd} 302n {vdd} 303n 0)
+rint2 int2_src int2 200
+vrst2 rst2_src vss pwl(0n {vdd} 202n {vdd} 203n 0)
+rrst2 rst2_src rst2 200
+vint3 int3_src vss pwl(0n 0 302n 0 303n {vdd})
+rint3 int3_src int3 200
+vrst3 rst3_src vss pwl(0n {vdd} 102n {vdd} 103n 0 202n 0 203n {vdd} 302n {vdd} 303n 0)
+rrst3 rst3_src rst3 200
+
+.control
+set num_threads=1
+save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+tran 0.1n 305n
+linearize i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+set wr_singlescale
+set wr_vecnames
+wrdata split.txt i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+.endc
+
+.end
