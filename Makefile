@@ -22,9 +22,9 @@ channel: all
 logic-bench: build/logic/channel_logic_tb
 	vvp -n $<
 
-build/logic/channel_logic_tb: tests/logic/channel_logic_tb.sv $(RTL)
+build/logic/channel_logic_tb: tests/logic/channel_logic_tb.sv $(RTL) model/channel_model.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ tests/logic/channel_logic_tb.sv $(RTL)
+	iverilog -g2012 -o $@ tests/logic/channel_logic_tb.sv model/channel_model.sv $(RTL)
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -176,14 +176,16 @@ xu3 n2 b vss flash_unit
 .ends
 
 * unity-gain input buffer
+* The input pair sits in its own p-well over deep n-well with the bulk tied to the
+* tail, so the gate charge follows the input and the mux node sees only overlap.
 * ib takes a 10 uA bias current into the block.
 .subckt flash_buffer inp inn out ib vdd vss
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 uA tail
-xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.9 mV pair offset, about 20 ff seen at inp
-xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; low vt keeps the output saturated up to 1.5 v, area for 0.6 mV
-xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm1 mirror inp tail tail sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.8 mV pair offset
+xm2 out inn tail tail sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vt keeps the output saturated up to 1.5 v, 0.5 mV offset
+xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
 
 * preamplifier with resistor loads, gain about 8

@@ -75,7 +75,7 @@ xsdump held dump_n top vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=
 xloop held held vtop diode vdd vss trim_reference
 
 * gate filter
-xrfilter diode vdd mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 150 kohm
+xrfilter diode vdd mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 70 kohm
 xcfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf
 
 * bias sinks

@@ -6,8 +6,8 @@ module channel_logic_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
-    logic [4:0]  above = '0;
-    logic [14:0] therm = '0;
+    logic [4:0]  above;
+    logic [14:0] therm;
     logic [3:0]  integrate, reset_cap, compare, digitize;
     logic [4:0]  range_select;
     logic [1:0]  capid;
@@ -22,24 +22,34 @@ module channel_logic_tb;
     int failures = 0;
     int reset_unknowns = 0;
 
-    // stand-in for the analog side: each slice has a range and a flash code
-    int slice_range [SLICES + 8];
-    int slice_code [SLICES + 8];
+    channel_model model (
+        .clk, .integrate, .reset_cap, .compare, .digitize, .range_select, .above, .therm
+    );
+
+    // the model with its carry removed gives exact codes
+    localparam real VDD = 1.8;
+    real slice_charge [SLICES + 8];
     int slice_number = -1;
     int seed = 7;
 
-    function automatic logic [4:0] above_for(int range);
-        logic [4:0] bits;
-        for (int r = 0; r < 5; r++)
-            bits[r] = r < range;
-        return bits;
+    function automatic int nominal_range(real charge);
+        real drop;
+        for (int r = 0; r < 5; r++) begin
+            drop = model.pedestal[r][0] + model.gain[r][0] * charge;
+            if (drop <= VDD / 3 || r == 4)
+                return drop > VDD / 3 ? 5 : r;
+        end
+        return 5;
     endfunction
 
-    function automatic logic [14:0] therm_for(int code);
-        logic [14:0] bits;
-        for (int k = 0; k < 15; k++)
-            bits[k] = k < code;
-        return bits;
+    function automatic int nominal_mantissa(real charge);
+        int range;
+        real drop;
+        range = nominal_range(charge);
+        if (range == 5)
+            return 15;
+        drop = model.pedestal[range][0] + model.gain[range][0] * charge;
+        return $floor((drop - VDD / 6) / (VDD / 6 / 16));
     endfunction
 
     task automatic check_known(string where);
@@ -57,28 +67,23 @@ module channel_logic_tb;
         end
     endtask
 
-    // range 5 stands for an overflow
+    // charges over every range, with empty slices and overflows, kept off exact code edges
     initial begin
+        model.load("tests/cases/model_without_carry.txt");
+        void'($urandom(seed));
         for (int s = 0; s < SLICES + 8; s++) begin
-            slice_range[s] = $urandom(seed) % 6;
-            seed = seed + 1;
-            slice_code[s] = $urandom % 16;
+            case ($urandom % 4)
+                0: slice_charge[s] = 0.0;
+                1: slice_charge[s] = ($urandom % 1000) * 0.4e-15 + 0.0123e-15;
+                default: slice_charge[s] = ($urandom % 1000) * 11e-15 + 0.0123e-15;
+            endcase
         end
     end
 
-    // comparators fire at the falling edge
-    always @(negedge clk) begin
-        if (rst_n && slice_number >= 1) begin
-            above <= above_for(slice_range[slice_number - 1]);
-            if (slice_number >= 2) begin
-                logic [14:0] bits;
-                bits = therm_for(slice_code[slice_number - 2]);
-                // a bubble keeps the ones count
-                if (slice_code[slice_number - 2] >= 1 && slice_code[slice_number - 2] <= 14 && slice_number % 5 == 0)
-                    bits = bits ^ (15'b11 << (slice_code[slice_number - 2] - 1));
-                therm <= bits;
-            end
-        end
+    // pulses start with their slice
+    always @(posedge clk) begin
+        if (rst_n && slice_number + 1 < SLICES + 8)
+            #2 model.inject(slice_charge[slice_number]);
     end
 
     always @(posedge clk) begin
@@ -92,17 +97,17 @@ module channel_logic_tb;
                 expect_equal("compare", compare, 1 << ((slice_number - 1) % 4));
             if (slice_number >= 2) begin
                 int range;
-                range = slice_range[slice_number - 2] > 4 ? 4 : slice_range[slice_number - 2];
+                range = nominal_range(slice_charge[slice_number - 2]);
                 expect_equal("digitize", digitize, 1 << ((slice_number - 2) % 4));
-                expect_equal("range_select", range_select, 1 << range);
+                expect_equal("range_select", range_select, 1 << (range > 4 ? 4 : range));
             end
             expect_equal("valid", valid, slice_number >= 3);
             if (slice_number >= 3) begin
                 int source;
                 source = slice_number - 3;
                 expect_equal("capid", capid, source % 4);
-                expect_equal("exponent", exponent, slice_range[source] > 4 ? 4 : slice_range[source]);
-                expect_equal("mantissa", mantissa, slice_range[source] > 4 ? 15 : slice_code[source]);
+                expect_equal("exponent", exponent, nominal_range(slice_charge[source]) > 4 ? 4 : nominal_range(slice_charge[source]));
+                expect_equal("mantissa", mantissa, nominal_mantissa(slice_charge[source]));
             end
         end
     end
