@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * detector line
-iin line vss pwl(0 0 202.5n 0 203.5n 20u 252.5n 20u 253.5n 0)
+iin line vss pwl(0 0 202.5n 0 203.5n 20u 252.5n 20u
++ 253.5n 0)
 cline line vss 10p
 rline line in 50
 
@@ -17,6 +18,8 @@ ibias_core ib_core vss 5u
 ibias_bank ib_bank vss 2u
 
 * front end
+* Every range output passes through a probe, because range 0 overloads at 1 pC and the
+* split is then taken from the charge out of each range output, not from a held drop.
 xcore in core0 core1 core2 core3 core4 ib_core vdd vss core
 vprobe0 core0 out0 0
 vprobe1 core1 out1 0
@@ -26,27 +29,47 @@ vprobe4 core4 out4 0
 xbank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
 + int0 int1 int2 int3 rst0 rst1 rst2 rst3 ib_bank vdd vss integrator_bank
 
-* sensing loads, one range comparator path and one flash path on every capacitor
-csense00 cap00 vss 50f
-csense01 cap01 vss 50f
-csense02 cap02 vss 50f
-csense03 cap03 vss 50f
-csense10 cap10 vss 50f
-csense11 cap11 vss 50f
-csense12 cap12 vss 50f
-csense13 cap13 vss 50f
-csense20 cap20 vss 50f
-csense21 cap21 vss 50f
-csense22 cap22 vss 50f
-csense23 cap23 vss 50f
-csense30 cap30 vss 50f
-csense31 cap31 vss 50f
-csense32 cap32 vss 50f
-csense33 cap33 vss 50f
-csense40 cap40 vss 50f
-csense41 cap41 vss 50f
-csense42 cap42 vss 50f
-csense43 cap43 vss 50f
+* sensing loads, 25 fF for the range comparator path and 25 fF for the flash path
+crange00 cap00 vss 25f
+cflash00 cap00 vss 25f
+crange01 cap01 vss 25f
+cflash01 cap01 vss 25f
+crange02 cap02 vss 25f
+cflash02 cap02 vss 25f
+crange03 cap03 vss 25f
+cflash03 cap03 vss 25f
+crange10 cap10 vss 25f
+cflash10 cap10 vss 25f
+crange11 cap11 vss 25f
+cflash11 cap11 vss 25f
+crange12 cap12 vss 25f
+cflash12 cap12 vss 25f
+crange13 cap13 vss 25f
+cflash13 cap13 vss 25f
+crange20 cap20 vss 25f
+cflash20 cap20 vss 25f
+crange21 cap21 vss 25f
+cflash21 cap21 vss 25f
+crange22 cap22 vss 25f
+cflash22 cap22 vss 25f
+crange23 cap23 vss 25f
+cflash23 cap23 vss 25f
+crange30 cap30 vss 25f
+cflash30 cap30 vss 25f
+crange31 cap31 vss 25f
+cflash31 cap31 vss 25f
+crange32 cap32 vss 25f
+cflash32 cap32 vss 25f
+crange33 cap33 vss 25f
+cflash33 cap33 vss 25f
+crange40 cap40 vss 25f
+cflash40 cap40 vss 25f
+crange41 cap41 vss 25f
+cflash41 cap41 vss 25f
+crange42 cap42 vss 25f
+cflash42 cap42 vss 25f
+crange43 cap43 vss 25f
+cflash43 cap43 vss 25f
 
 * control from the channel logic
 vint0 int0_src vss pwl(0n {vdd} 102n {vdd} 103n 0)

@@ -33,7 +33,7 @@ xc43a cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=16.28 l=16.28
 xc43b cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=16.28 l=16.28
 
 * reset to vdd
-xreset00 cap00 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ settles a 1.1 v drop in a few ns and injects about 1 mv
+xreset00 cap00 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ small, to keep its charge injection near 1 mv
 xreset01 cap01 rstn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xreset02 cap02 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xreset03 cap03 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -49,17 +49,17 @@ xreset30 cap30 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 xreset31 cap31 rstn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xreset32 cap32 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xreset33 cap33 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xreset40 cap40 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xreset40 cap40 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ twice as wide for the doubled capacitor
 xreset41 cap41 rstn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xreset42 cap42 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xreset43 cap43 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * int switches, common gate
-xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ body effect keeps out0 near 1.0 v so the switch stays saturated
+xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice as wide for range 0, body effect holds out0 near 1.15 v
 xint01 cap01 gate1 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint02 cap02 gate2 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint03 cap03 gate3 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ saturated with the capacitor down to the window top
 xint11 cap11 gate1 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint12 cap12 gate2 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint13 cap13 gate3 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,37 +77,46 @@ xint42 cap42 gate2 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.5
 xint43 cap43 gate3 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control buffers
-* The last int stage pulls up hard and down slowly, so the next capacitor's switch
+* The int chain is five stages longer than the reset one, so a reset device is off before
+* its switch closes. The last int stage pulls up hard and down slowly, so the next switch
 * closes before the old one opens and no slice current reaches a clamp.
-xrst0 rst0 rstn0 vdd vss bank_inverter wn=0.84 wp=1.68
-xintbuf0a int0 intn0 vdd vss bank_inverter
-xintbuf0b intn0 intd0 vdd vss bank_inverter
-xintbuf0c intd0 intdn0 vdd vss bank_inverter wn=0.84 wp=0.84
-xintbuf0d intdn0 gate0 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3  $ about 1 ns fall
+xrst0 rst0 rstn0 vdd vss bank_inverter wn=0.84 wp=1.68  $ one stage, five reset gates
+xintstage0a int0 intn0 vdd vss bank_inverter  $ minimum, the bridge sees one small gate
+xintstage0b intn0 intd0 vdd vss bank_inverter
+xintstage0c intd0 intdd0 vdd vss bank_inverter
+xintstage0d intdd0 intddd0 vdd vss bank_inverter
+xintstage0e intddd0 intdn0 vdd vss bank_inverter wn=0.84 wp=0.84  $ strong pull-down for a fast rise at the gate
+xintstage0f intdn0 gate0 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3  $ 0.2 ns rise, about 1.5 ns fall
 xrst1 rst1 rstn1 vdd vss bank_inverter wn=0.84 wp=1.68
-xintbuf1a int1 intn1 vdd vss bank_inverter
-xintbuf1b intn1 intd1 vdd vss bank_inverter
-xintbuf1c intd1 intdn1 vdd vss bank_inverter wn=0.84 wp=0.84
-xintbuf1d intdn1 gate1 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage1a int1 intn1 vdd vss bank_inverter
+xintstage1b intn1 intd1 vdd vss bank_inverter
+xintstage1c intd1 intdd1 vdd vss bank_inverter
+xintstage1d intdd1 intddd1 vdd vss bank_inverter
+xintstage1e intddd1 intdn1 vdd vss bank_inverter wn=0.84 wp=0.84
+xintstage1f intdn1 gate1 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
 xrst2 rst2 rstn2 vdd vss bank_inverter wn=0.84 wp=1.68
-xintbuf2a int2 intn2 vdd vss bank_inverter
-xintbuf2b intn2 intd2 vdd vss bank_inverter
-xintbuf2c intd2 intdn2 vdd vss bank_inverter wn=0.84 wp=0.84
-xintbuf2d intdn2 gate2 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage2a int2 intn2 vdd vss bank_inverter
+xintstage2b intn2 intd2 vdd vss bank_inverter
+xintstage2c intd2 intdd2 vdd vss bank_inverter
+xintstage2d intdd2 intddd2 vdd vss bank_inverter
+xintstage2e intddd2 intdn2 vdd vss bank_inverter wn=0.84 wp=0.84
+xintstage2f intdn2 gate2 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
 xrst3 rst3 rstn3 vdd vss bank_inverter wn=0.84 wp=1.68
-xintbuf3a int3 intn3 vdd vss bank_inverter
-xintbuf3b intn3 intd3 vdd vss bank_inverter
-xintbuf3c intd3 intdn3 vdd vss bank_inverter wn=0.84 wp=0.84
-xintbuf3d intdn3 gate3 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage3a int3 intn3 vdd vss bank_inverter
+xintstage3b intn3 intd3 vdd vss bank_inverter
+xintstage3c intd3 intdd3 vdd vss bank_inverter
+xintstage3d intdd3 intddd3 vdd vss bank_inverter
+xintstage3e intddd3 intdn3 vdd vss bank_inverter wn=0.84 wp=0.84
+xintstage3f intdn3 gate3 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
 
 * clamp bias, 2 ua replica
-xbiasdiode ib_bank ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasdiode ib_bank ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for a 1:1 mirror
 xbiasmirror vclamp ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica vclamp vclamp knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one eighth of a clamp
 xknee knee knee vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, puts the knee at 0.72 to 0.87 v
 
 * clamps
-xclamp0 vdd vclamp out0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 120 ua at 0.7 v, 10 na at the window top
+xclamp0 vdd vclamp out0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ over 120 ua at 0.7 v, under 10 na at the window top
 xclamp1 vdd vclamp out1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xclamp2 vdd vclamp out2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xclamp3 vdd vclamp out3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
