@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 PULSE_CHARGE = 2e-12
-CHARGE_PER_VOLT = 0.54e-12 / 0.5
+# range 0 takes 8 of 18 shares onto 0.60 pF
+CHARGE_PER_VOLT = 0.60e-12 * 18 / 8
 REFERENCE_SAMPLE = 395e-9
 CARRY_SAMPLE = 595e-9
 BEFORE_HANDOVER = 401e-9
@@ -35,7 +36,7 @@ def carry_figures(data):
     extra_charge = (carry_drop - reference_drop) * CHARGE_PER_VOLT
     step = sample(data, 4, AFTER_HANDOVER) - sample(data, 4, BEFORE_HANDOVER)
     # everything read in the next slice is charged to the out0 step, so this bounds the parasitic
-    parasitic = (carry_drop - reference_drop) * 0.54e-12 / step if step > 0.01 else float("nan")
+    parasitic = (carry_drop - reference_drop) * 0.60e-12 / step if step > 0.01 else float("nan")
     return {
         "carry_pct": extra_charge / PULSE_CHARGE * 100,
         "reference_drop_v": reference_drop,

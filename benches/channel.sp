@@ -7,7 +7,12 @@ lipsplitcolumn channel: main sequence with the logic in d_cosim
 * pulse is aligned to that handover rather than to the edge itself
 .param tslice=2.5n
 
-vdd vdd 0 pwl(0 0 100n {vdd})
+vdd vdd 0 {vdd}
+
+* the reference starts near its settled state, so that it settles while rst_n is held;
+* its own start-up from a supply ramp is the startup bench
+.ic v(xdut.xbias.held)={vdd*2/3} v(xdut.xbias.xloop.amp)={vdd*2/3+0.06}
++ v(xdut.xbias.xloop.gate)=0.52 v(xdut.xbias.diode)=0.54 v(xdut.xbias.mirror)=0.54
 vclock clock 0 pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
 rclock clock clk 50
 vreset reset 0 pwl(0 0 1.05u 0 1.051u {vdd})
@@ -44,6 +49,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
 + v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
+option reltol=1e-3 klu
 tran 0.2n 3.1u 0 1n
 wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
 + v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)

@@ -17,8 +17,10 @@ SEQUENCE = [
     3.2e-12, 4.8e-12, 6e-12, 9e-12, 0.0,
 ]
 
-CAPACITANCE = [0.54e-12, 0.54e-12, 0.54e-12, 0.54e-12, 1.08e-12]
-SHARE = [8 / 16, 4 / 16, 2 / 16, 1 / 16, 1 / 16]
+# drawn capacitors, and the share of the input that each range takes; two unit-sized
+# diodes from the unit gates to the input take the remaining 2 of 18 shares
+CAPACITANCE = [0.60e-12, 0.60e-12, 0.60e-12, 0.60e-12, 1.20e-12]
+SHARE = [8 / 18, 4 / 18, 2 / 18, 1 / 18, 1 / 18]
 
 OUTPUTS = (["capid%d" % k for k in range(2)] + ["exponent%d" % k for k in range(3)]
            + ["mantissa%d" % k for k in range(4)] + ["valid"])

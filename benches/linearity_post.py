@@ -5,7 +5,8 @@ import numpy as np
 
 PERIOD = 100e-9
 SAMPLE_OFFSET = 190e-9
-SPANS = [(0, 0.32e-12), (0.32e-12, 0.97e-12), (0.97e-12, 2.27e-12), (2.27e-12, 4.86e-12), (4.86e-12, 10.0e-12)]
+# input span of each range at tt; range 4 stops near 9 pC, the largest charge specified
+SPANS = [(0, 0.405e-12), (0.405e-12, 1.215e-12), (1.215e-12, 2.835e-12), (2.835e-12, 6.075e-12), (6.075e-12, 9.2e-12)]
 FRACTIONS = [0.05, 0.275, 0.5, 0.725, 0.95]
 FLOOR = 15e-15
 FIRST_SLICE = 2

@@ -7,15 +7,28 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * detector line
-iin line vss pwl(0 0 202.5n 0 203.5n 20u 252.5n 20u
-+ 253.5n 0)
+iin line vss pwl(1000n 0 1202.5n 0 1203.5n 20u 1252.5n 20u
++ 1253.5n 0)
 cline line vss 10p
 rline line in 50
 
-* bias sinks
-ibias_in in vss 3.24u
-ibias_core ib_core vss 5u
-ibias_bank ib_bank vss 2u
+* bias: trim_dac at code 16 with a 30 uA res_high_po divider for its window-top tap
+xladder_top vdd vtop vss sky130_fd_pr__res_high_po w=1.41 l=88
+xladder_bottom vtop vss vss sky130_fd_pr__res_high_po w=1.41 l=176
+vclock clock vss pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
+rclock clock clk 50
+vtrim_high trim_high vss {vdd}
+vtrim_low trim_low vss 0
+xbias clk trim_low trim_low trim_low trim_low trim_high vtop in ib_core ib_bank ib_range ib_flash vdd vss trim_dac
+
+* the comparator and flash bias sinks end in diodes like those of their blocks
+xload_range ib_range ib_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_flash ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* the reference starts near its settled state and gets 1 us to settle before the
+* first slice, so every stimulus below starts 1 us late
+.ic v(xbias.held)={vdd*2/3} v(xbias.xloop.amp)={vdd*2/3+0.06}
++ v(xbias.xloop.gate)=0.52 v(xbias.diode)=0.54 v(xbias.mirror)=0.54
 
 * front end
 * Every range output passes through a probe, because range 0 overloads at 1 pC and the
@@ -72,28 +85,29 @@ crange43 cap43 vss 25f
 cflash43 cap43 vss 25f
 
 * control from the channel logic
-vint0 int0_src vss pwl(0n {vdd} 102n {vdd} 103n 0)
+vint0 int0_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0)
 rint0 int0_src int0 200
-vrst0 rst0_src vss pwl(0n {vdd} 102n {vdd} 103n 0 302n 0 303n {vdd})
+vrst0 rst0_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1302n 0 1303n {vdd})
 rrst0 rst0_src rst0 200
-vint1 int1_src vss pwl(0n 0 102n 0 103n {vdd} 202n {vdd} 203n 0)
+vint1 int1_src vss pwl(1000n 0 1102n 0 1103n {vdd} 1202n {vdd} 1203n 0)
 rint1 int1_src int1 200
-vrst1 rst1_src vss pwl(0n {vdd} 102n {vdd} 103n 0)
+vrst1 rst1_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0)
 rrst1 rst1_src rst1 200
-vint2 int2_src vss pwl(0n 0 202n 0 203n {vdd} 302n {vdd} 303n 0)
+vint2 int2_src vss pwl(1000n 0 1202n 0 1203n {vdd} 1302n {vdd} 1303n 0)
 rint2 int2_src int2 200
-vrst2 rst2_src vss pwl(0n {vdd} 202n {vdd} 203n 0)
+vrst2 rst2_src vss pwl(1000n {vdd} 1202n {vdd} 1203n 0)
 rrst2 rst2_src rst2 200
-vint3 int3_src vss pwl(0n 0 302n 0 303n {vdd})
+vint3 int3_src vss pwl(1000n 0 1302n 0 1303n {vdd})
 rint3 int3_src int3 200
-vrst3 rst3_src vss pwl(0n {vdd} 102n {vdd} 103n 0 202n 0 203n {vdd} 302n {vdd} 303n 0)
+vrst3 rst3_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1202n 0 1203n {vdd} 1302n {vdd} 1303n 0)
 rrst3 rst3_src rst3 200
 
 .control
 set num_threads=1
 save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
-tran 0.1n 305n
+tran 0.1n 1305n
 linearize i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+let time = time - 1u
 set wr_singlescale
 set wr_vecnames
 wrdata split.txt i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)

@@ -3,7 +3,7 @@ startup of the bias reference on fast and slow supply ramps
 .param tramp=1u
 
 * supply and clock
-* The clock follows the supply so that no input is driven above the rail during the ramp.
+* the clock follows the supply, so that no input is driven above the rail during the ramp.
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vclock tick 0 pulse(0 1 0 1n 1n 49n 100n)
 bclock clock_source 0 v=v(vdd)*v(tick)
@@ -19,16 +19,17 @@ xladder_top vdd vtop 0 sky130_fd_pr__res_high_po w=1.41 l=88
 xladder_bottom vtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=176
 
 * loads like the diodes of the blocks fed
+* a pfet diode with the 10 pF line stands in for the splitter sources at in.
 xload_in load_in load_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense_in load_in in 0
-cline_in in 0 10p
-xload_core load_core load_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cline_in load_in 0 10p
+xload_core load_core load_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_core load_core ib_core 0
-xload_bank load_bank load_bank vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_bank load_bank load_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense_bank load_bank ib_bank 0
-xload_range load_range load_range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_range load_range load_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_range load_range ib_range 0
-xload_flash load_flash load_flash vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_flash load_flash load_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_flash load_flash ib_flash 0
 
 xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd 0 trim_dac
@@ -42,18 +43,19 @@ foreach ramp 1 100
   if $ramp = 100
     alterparam tramp=100u
     reset
-    tran 20n 120u
+    tran 200n 105u
   else
-    tran 10n 21u
+    tran 10n 12u
   end
   let ramp_end = $ramp * 1e-6
   let tstop = time[length(time) - 1]
   let tfinal = tstop - 1e-6
   let last_miss = 0
+  let settled = time ge tfinal
 
   * last time that any bias is more than 2 % from its final value
   foreach branch i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash)
-    meas tran final avg $branch from=$&tfinal to=$&tstop
+    let final = mean($branch * settled) / mean(settled)
     let error = abs($branch / final - 1)
     let late = (error gt 0.02) * time
     let latest = vecmax(late)

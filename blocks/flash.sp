@@ -2,12 +2,12 @@
 
 * logic gates
 .subckt flash_inverter in out vdd vss wn=0.42 wp=0.84 lengthn=0.15 lengthp=0.15
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lengthn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lengthp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lengthn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; sized by the caller
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lengthp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} ; twice the nfet for balanced edges
 .ends
 
 .subckt flash_nand a b out vdd vss wn=0.84 wp=0.84
-xmna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xmna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; stacked pair, twice the inverter
 xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xmpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -17,7 +17,7 @@ xmpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 xmna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} ; stacked pfets, four times the nfet
 .ends
 
 * sensing, fire and precharge timing
@@ -28,25 +28,25 @@ xin1 clk clk_n vdd vss flash_inverter wn=0.84 wp=1.68
 xin2 clk_n ck vdd vss flash_inverter wn=1.68 wp=3.36
 
 * slow inverters, about 6 ns in all
-xdl1 ck dl1 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl2 dl1 dl2 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl3 dl2 dl3 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl4 dl3 dl4 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl5 dl4 dl5 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl6 dl5 dl6 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl1 ck dl1 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl2 dl1 dl2 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl3 dl2 dl3 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl4 dl3 dl4 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl5 dl4 dl5 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl6 dl5 dl6 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
 xsn1 dl6 sense_n vdd vss flash_inverter wn=0.84 wp=1.68
 xsn2 sense_n sense vdd vss flash_inverter wn=1.68 wp=3.36
 
 * precharge starts after sense has opened and ends with the rising edge
-xdl7 dl6 dl7 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
-xdl8 dl7 dl8 vdd vss flash_inverter lengthn=1.5 lengthp=1.5
+xdl7 dl6 dl7 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
+xdl8 dl7 dl8 vdd vss flash_inverter lengthn=1.5 lengthp=1.5 ; long channel for about 0.7 ns a stage
 xpre ck dl8 pre vdd vss flash_nor
 xpr1 pre precharge_n vdd vss flash_inverter wn=0.84 wp=1.68
 
 * fire about 1 ns after the falling edge
-xfi1 ck fi1 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
-xfi2 fi1 fi2 vdd vss flash_inverter lengthn=0.5 lengthp=0.5
-xfi3 fi2 fire vdd vss flash_inverter wn=2.52 wp=5.04
+xfi1 ck fi1 vdd vss flash_inverter lengthn=0.5 lengthp=0.5 ; slowed so fire follows the switches' gate logic
+xfi2 fi1 fi2 vdd vss flash_inverter lengthn=0.5 lengthp=0.5 ; slowed so fire follows the switches' gate logic
+xfi3 fi2 fire vdd vss flash_inverter wn=2.52 wp=5.04 ; drives every latch tail
 
 cwsense sense vss 10f
 cwsensen sense_n vss 10f
@@ -56,8 +56,8 @@ cwpre precharge_n vss 10f
 
 * transmission gate
 .subckt flash_switch a b on on_n vdd vss
-xmn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, keeps the sensing load low
+xmp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, conducts over the whole input range
 .ends
 
 * switch gate driver, on while its control input and sense are both high
@@ -71,30 +71,21 @@ cwonn on_n vss 5f
 .ends
 
 * resistor ladder
-* Unit resistors are separate instances of one size, so every tap is a ratio of
-* whole units and scales with vdd.
+* The taps between the window floor and top are whole units of one size, so every
+* threshold is a ratio of units and scales with vdd. The long sections use
+* resistors of eight units, which moves only the whole window, by about 0.1%.
 .subckt flash_unit a b vss
-xr a b vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xr a b vss sky130_fd_pr__res_high_po w=2.85 l=4.2 ; 622 ohm, 96 units draw 30 uA at 1.8 v
+.ends
+
+.subckt flash_eight_units a b vss
+xr a b vss sky130_fd_pr__res_high_po w=2.85 l=42.4 ; 4.98 kohm, one head for eight
 .ends
 
 .subckt flash_ladder vtop vr0 vr1 vr2 vr3 vr4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
 * 16 units from vdd to the window floor
-xu1 vdd n1 vss flash_unit
-xu2 n1 n2 vss flash_unit
-xu3 n2 n3 vss flash_unit
-xu4 n3 n4 vss flash_unit
-xu5 n4 n5 vss flash_unit
-xu6 n5 n6 vss flash_unit
-xu7 n6 n7 vss flash_unit
-xu8 n7 n8 vss flash_unit
-xu9 n8 n9 vss flash_unit
-xu10 n9 n10 vss flash_unit
-xu11 n10 n11 vss flash_unit
-xu12 n11 n12 vss flash_unit
-xu13 n12 n13 vss flash_unit
-xu14 n13 n14 vss flash_unit
-xu15 n14 n15 vss flash_unit
-xu16 n15 floor vss flash_unit
+xu1 vdd n8 vss flash_eight_units
+xu2 n8 floor vss flash_eight_units
 
 * thresholds of codes 1 to 15
 xt1 floor t1 vss flash_unit
@@ -112,39 +103,46 @@ xt12 t11 t12 vss flash_unit
 xt13 t12 t13 vss flash_unit
 xt14 t13 t14 vss flash_unit
 xt15 t14 t15 vss flash_unit
+xt16 t15 vtop vss flash_unit
 
-* window top
-* Six strings of twelve units in parallel span two units, each with its own
-* midpoint at the window top, so every range comparator has a tap of its own.
-xw0 t15 vtop below vss flash_top_string
-xw1 t15 vr0 below vss flash_top_string
-xw2 t15 vr1 below vss flash_top_string
-xw3 t15 vr2 below vss flash_top_string
-xw4 t15 vr3 below vss flash_top_string
-xw5 t15 vr4 below vss flash_top_string
+* 64 units to vss
+xb1 vtop b1 vss flash_eight_units
+xb2 b1 b2 vss flash_eight_units
+xb3 b2 b3 vss flash_eight_units
+xb4 b3 b4 vss flash_eight_units
+xb5 b4 b5 vss flash_eight_units
+xb6 b5 b6 vss flash_eight_units
+xb7 b6 b7 vss flash_eight_units
+xb8 b7 vss vss flash_eight_units
 
-* 63 units to vss
-xb1 below b1 vss flash_unit_block
-xb2 b1 b2 vss flash_unit_block
-xb3 b2 b3 vss flash_unit_block
-xb4 b3 b4 vss flash_unit_block
-xb5 b4 b5 vss flash_unit_block
-xb6 b5 b6 vss flash_unit_block
-xb7 b6 b7 vss flash_unit_block
-xb8 b7 b8 vss flash_unit_block
-xb9 b8 b9 vss flash_unit_block
-xb10 b9 b10 vss flash_unit_block
-xb11 b10 b11 vss flash_unit_block
-xb12 b11 b12 vss flash_unit_block
-xb13 b12 b13 vss flash_unit_block
-xb14 b13 b14 vss flash_unit_block
-xb15 b14 b15 vss flash_unit_block
-xb16 b15 b16 vss flash_unit_block
-xb17 b16 b17 vss flash_unit_block
-xb18 b17 b18 vss flash_unit_block
-xb19 b18 b19 vss flash_unit_block
-xb20 b19 b20 vss flash_unit_block
-xb21 b20 vss vss flash_unit_block
+* range comparator taps
+* Each range comparator gets the window top through its own unit, which carries
+* no dc current, so its precharge and kickback reach the others only attenuated.
+xi0 vtop vr0 vss flash_unit
+xi1 vtop vr1 vss flash_unit
+xi2 vtop vr2 vss flash_unit
+xi3 vtop vr3 vss flash_unit
+xi4 vtop vr4 vss flash_unit
+
+* tap decoupling
+* The preamp inputs kick every tap as the buffer output slews, and the bare ladder
+* takes tens of ns to recover, so each tap holds its own capacitor to vdd.
+xdt1 t1 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt2 t2 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt3 t3 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt4 t4 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt5 t5 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt6 t6 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt7 t7 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt8 t8 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt9 t9 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt10 t10 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt11 t11 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt12 t12 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt13 t13 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt14 t14 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdt15 t15 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
+xdtop vtop vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 cwtop vtop vss 20f
 cwr0 vr0 vss 20f
@@ -154,59 +152,40 @@ cwr3 vr3 vss 20f
 cwr4 vr4 vss 20f
 .ends
 
-.subckt flash_top_string a mid b vss
-xu1 a n1 vss flash_unit
-xu2 n1 n2 vss flash_unit
-xu3 n2 n3 vss flash_unit
-xu4 n3 n4 vss flash_unit
-xu5 n4 n5 vss flash_unit
-xu6 n5 mid vss flash_unit
-xu7 mid n7 vss flash_unit
-xu8 n7 n8 vss flash_unit
-xu9 n8 n9 vss flash_unit
-xu10 n9 n10 vss flash_unit
-xu11 n10 n11 vss flash_unit
-xu12 n11 b vss flash_unit
-.ends
-
-.subckt flash_unit_block a b vss
-xu1 a n1 vss flash_unit
-xu2 n1 n2 vss flash_unit
-xu3 n2 b vss flash_unit
-.ends
-
 * unity-gain input buffer
 * The input pair sits in its own p-well over deep n-well with the bulk tied to the
 * tail, so the gate charge follows the input and the mux node sees only overlap.
 * ib takes a 10 uA bias current into the block.
 .subckt flash_buffer inp inn out ib vdd vss
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA diode
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 uA tail
-xm1 mirror inp tail tail sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.8 mV pair offset
-xm2 out inn tail tail sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vt keeps the output saturated up to 1.5 v, 0.5 mV offset
-xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 mirror inp tail tail sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 0.6 mV pair offset
+xm2 out inn tail tail sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; low vt keeps the output saturated up to 1.5 v, 0.9 mV offset
+xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends
 
-* preamplifier with resistor loads, gain about 8
+* cascoded preamplifier with resistor loads, gain about 12
 .subckt flash_preamp inp inn outp outn nbias vdd vss
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; offset 1 mV
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1 dn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; offset 1 mV
+xm2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xc1 outn vdd dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode keeps the latch kickback off the inputs
+xc2 outp vdd dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA tail
-xrp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=75 ; 75 kohm for a gain of about 12 at 5 uA a side
+xrn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=75
 .ends
 
 * strongarm latch, both outputs high in reset; on falls when inp is above inn
 .subckt flash_strongarm inp inn fire on op vdd vss
-xmt tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmt tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail switch, decides in about 1 ns
+xm1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; offset about 5 mV, divided by the preamp gain
 xm2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 on op xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 on op xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
 xm4 op on xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
 xm6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1 on fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1 on fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; reset, minimum
 xr2 op fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr3 xa fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr4 xb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -227,10 +206,10 @@ xdr qn out vdd vss flash_inverter wn=0.84 wp=1.68
 + vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss
 
 * bias
-xmd ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbuf ib_buffer ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpre nbias ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA diode, low vt leaves the dac 0.9 v
+xmbuf ib_buffer ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA to the buffer
+xmpre nbias ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA to the preamp diode
+xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same size as each preamp tail
 cwbias nbias vss 50f
 
 xtiming clk sense sense_n fire precharge_n vdd vss flash_timing
@@ -277,12 +256,12 @@ xs3 m3 mux s3 s3_n vdd vss flash_switch
 xs4 m4 mux s4 s4_n vdd vss flash_switch
 
 * precharge to the window top
-xp0 m0 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 m1 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 m2 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3 m3 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp4 m4 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpm mux precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp0 m0 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp1 m1 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp2 m2 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp3 m3 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp4 m4 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xpm mux precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
 cwm0 m0 vss 3f
 cwm1 m1 vss 3f
 cwm2 m2 vss 3f

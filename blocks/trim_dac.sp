@@ -9,14 +9,14 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 .subckt trim_nor a b out vdd vss
 xmna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, four times the nfet
 xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends
 
 * non-overlapping phases
-* phase1 resets the reference capacitor to vdd while clk is high, phase2 dumps
-* it into the held node while clk is low. Each phase waits until the other's
-* switch gate has been back at vdd for three gate delays.
+* reset_n is low while clk is high and dump_n while clk is low. each phase
+* starts only after the other switch gate has been back at vdd for three gate
+* delays, so vdd never reaches the held node.
 .subckt trim_phases clk reset_n dump_n vdd vss
 xin1 clk clk_n vdd vss trim_inverter
 xin2 clk_n clk_buffered vdd vss trim_inverter
@@ -35,32 +35,34 @@ xdel2c dump_b phase2_late vdd vss trim_inverter
 .ends
 
 * reference amplifier loop
-* The held node is the source of a pfet follower, so its pole sits near gm/C
-* and the loop can be fast enough to settle within a few microseconds.
-* sense and node are joined in trim_dac and apart only in the loop-gain testbench.
+* the held node is the source of a pfet follower, so its pole sits near gm/C
+* and the loop settles within a few microseconds. sense and node are joined in
+* trim_dac and kept apart only to open the loop in the stability testbench.
 .subckt trim_reference sense node vtop mirror vdd vss
 
-* supply-independent start bias
-xmstart nbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, about 0.5 uA with no reference running
-xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start bias
+* a long pfet with its gate on vss biases the amplifier, so the loop has no
+* zero-current state and needs no start-up circuit.
+xmstart nbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.5 to 1 uA; l=20 has a negative pclm at ss
+xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for a quiet mirror
 
 * amplifier
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin1 left vtop tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ moderate inversion for slew at low gm
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the diode
+xmin1 left vtop tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ moderate inversion, fast slew for its gm
 xmin2 amp sense tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmload1 left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload1 left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves amp room up to 1.5 V
 xmload2 amp left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccomp vss amp vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.5 pf dominant pole
+xccomp vss amp vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.5 pF dominant pole
 
-* level shift to the follower gate
-xmshift vdd amp gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* level shift
+xmshift vdd amp gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drops amp by one vgs to the follower gate
 xmshiftbias gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower and reference diode
-xmfollow mirror gate node vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xchold vss node vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pf keeps the dump ripple near 30 mv
-xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 64 trim units of 0.5/2
-xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf, a mos gate near threshold would give little
+xmfollow mirror gate node vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ weak inversion, low vsg and high gm
+xchold vss node vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pF, dump ripple about 30 mV
+xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=56.89 l=4 ad=16.5 as=16.5 pd=114.36 ps=114.36  $ 64 x 16/18 units, since the vg diodes of the core take 2/18 of the input
+xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF; a mos gate this close to threshold gives little
 .ends
 
 .subckt trim_dac clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss
@@ -69,20 +71,21 @@ xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf, a mos gate 
 xphases clk reset_n dump_n vdd vss trim_phases
 
 * switched-capacitor reference
-xcref top vdd sky130_fd_pr__cap_mim_m3_1 w=16.28 l=16.28  $ 0.54 pf, equal to a range 0 to 3 capacitor
-xsreset top reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsdump held dump_n top vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcref top vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.60 pF, equal to a range 0 to 3 capacitor
+xsreset top reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small for little charge injection
+xsdump held dump_n top vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ lvt, still on at 1.14 V
 xloop held held vtop diode vdd vss trim_reference
 
 * gate filter
 xrfilter diode vdd mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 70 kohm
-xcfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pf
+xcfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF
 
 * bias sinks
-xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=49.4 l=2 ad=14.33 as=14.33 pd=99.38 ps=99.38  $ 5 uA
-xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=19.75 l=2 ad=5.73 as=5.73 pd=40.08 ps=40.08  $ 2 uA
-xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=49.4 l=2 ad=14.33 as=14.33 pd=99.38 ps=99.38  $ 5 uA
-xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=98.8 l=2 ad=28.65 as=28.65 pd=198.18 ps=198.18  $ 10 uA
+* shorter than the trim units to save area, so their widths come from simulation.
+xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=52.16 l=2 ad=15.13 as=15.13 pd=104.9 ps=104.9  $ 5 uA
+xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=20.96 l=2 ad=6.08 as=6.08 pd=42.5 ps=42.5  $ 2 uA
+xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=52.16 l=2 ad=15.13 as=15.13 pd=104.9 ps=104.9  $ 5 uA
+xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=106.32 l=2 ad=30.83 as=30.83 pd=213.22 ps=213.22  $ 10 uA
 
 * trim bits
 xtb0 trim0 bit0_n vdd vss trim_inverter
@@ -97,8 +100,8 @@ xtb4 trim4 bit4_n vdd vss trim_inverter
 xtc4 bit4_n bit4 vdd vss trim_inverter
 
 * gate switches
-* The bit sinks are switched at the gate because only 0.2 V is left across them.
-xgp0 mirror bit0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the bits are switched at the gate because only 0.2 V is left across the sink.
+xgp0 mirror bit0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ carries no dc current
 xgn0 gate0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgp1 mirror bit1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgn1 gate1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -110,16 +113,23 @@ xgp4 mirror bit4 gate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xgn4 gate4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input sink, 48 fixed units and 1 to 16 per bit
-xmfixed in mirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmbit0 in gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmbit1 in gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit2 in gate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbit3 in gate3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbit4 in gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* units are 1 um wide because narrower ones lose current to the narrow-width
+* threshold shift and shrink the upper half of the trim range.
+xmfixed in mirror vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 0.75 of the reference
+xmbit0 in gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, 1/64 of the reference
+xmbit1 in gate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbit2 in gate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbit3 in gate3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbit4 in gate4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
+cwclk clk vss 3f
 cwtop top vss 3f
 cwheld held vss 5f
 cwmirror mirror vss 20f
 cwin in vss 10f
+cwcore ib_core vss 10f
+cwbank ib_bank vss 10f
+cwrange ib_range vss 10f
+cwflash ib_flash vss 10f
 .ends

@@ -33,13 +33,14 @@ module channel_model (
     real slice_charge;
     logic [3:0] integrating, resetting;
 
-    // splitter share and drawn capacitor of a range
+    // splitter share and drawn capacitor of a range; two unit-sized diodes from the
+    // unit gates to the input take 2 of 18 shares
     function automatic real share(input int r);
-        return r == 4 ? 1.0 / 16 : 8.0 / 16 / (1 << r);
+        return r == 4 ? 1.0 / 18 : 8.0 / 18 / (1 << r);
     endfunction
 
     function automatic real drawn(input int r);
-        return r == 4 ? 1.08e-12 : 0.54e-12;
+        return r == 4 ? 1.20e-12 : 0.60e-12;
     endfunction
 
     // nominal transfer function, until a parameter file replaces it

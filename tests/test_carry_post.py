@@ -36,16 +36,16 @@ def run_post(folder):
 
 class CarryFigures(unittest.TestCase):
     def test_known_carry(self):
-        # 10 mV on range 0 is 10.8 fC at the input, 0.54 % of 2 pC
+        # 10 mV on range 0 is 13.5 fC at the input, 0.675 % of 2 pC
         figures = carry_post.carry_figures(record(0.3, 0.31))
-        self.assertAlmostEqual(figures["carry_pct"], 0.54, places=6)
+        self.assertAlmostEqual(figures["carry_pct"], 0.675, places=6)
         self.assertAlmostEqual(figures["reference_drop_v"], 0.3, places=9)
         self.assertAlmostEqual(figures["out0_step_v"], 0.2, places=9)
-        self.assertAlmostEqual(figures["out0_parasitic_ff"], 27.0, places=4)
+        self.assertAlmostEqual(figures["out0_parasitic_ff"], 30.0, places=4)
 
     def test_sign(self):
         figures = carry_post.carry_figures(record(0.31, 0.3))
-        self.assertAlmostEqual(figures["carry_pct"], -0.54, places=6)
+        self.assertAlmostEqual(figures["carry_pct"], -0.675, places=6)
 
     def test_short_record_fails(self):
         with self.assertRaises(ValueError):
@@ -59,7 +59,7 @@ class CarryRecord(unittest.TestCase):
             result = run_post(folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-            self.assertAlmostEqual(float(figures["carry_pct"]), 1.08, places=3)
+            self.assertAlmostEqual(float(figures["carry_pct"]), 1.35, places=3)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -30,14 +30,14 @@ class TransferFunction(unittest.TestCase):
         self.assertEqual([round(p, 6) for p in post.pedestals(VDD)], [0.3, 0.15, 0.075, 0.0375, 0.01875])
 
     def test_bins(self):
-        self.assertAlmostEqual(post.bin_charge(VDD, 0), 20.25e-15, delta=1e-18)
-        self.assertAlmostEqual(post.bin_charge(VDD, 4), 324e-15, delta=1e-17)
+        self.assertAlmostEqual(post.bin_charge(VDD, 0), 25.3125e-15, delta=1e-18)
+        self.assertAlmostEqual(post.bin_charge(VDD, 4), 405e-15, delta=1e-17)
 
     def test_decode_of_code_zero(self):
-        self.assertAlmostEqual(post.decode(VDD, 0, 0), 10.125e-15, delta=1e-18)
+        self.assertAlmostEqual(post.decode(VDD, 0, 0), 12.65625e-15, delta=1e-18)
 
-    def test_one_picocoulomb_lands_at_the_bottom_of_range_two(self):
-        self.assertEqual(post.nominal_code(VDD, 1e-12), (2, 0))
+    def test_one_picocoulomb_lands_near_the_top_of_range_one(self):
+        self.assertEqual(post.nominal_code(VDD, 1e-12), (1, 11))
 
     def test_decode_inverts_the_nominal_code(self):
         for charge in post.SEQUENCE:

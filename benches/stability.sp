@@ -1,0 +1,161 @@
+loop gain and phase margin of the reference, booster and flash buffer loops
+
+* every loop is opened by a zero-volt source vz_LOOP between the driving node
+* y_LOOP and the loaded node x_LOOP, with a current source iz_LOOP into x_LOOP.
+* two ac runs, voltage then current injection, give the loop gain by
+* middlebrook's formula, so the driver keeps its load at the break. an inductor
+* break at the booster gate would take the 16 unit gates off the booster output
+* and hide its dominant pole.
+* bias currents and the held levels of the range outputs come from ideal
+* sources, because the real ones are clocked and have no ac operating point.
+
+vsupply vdd 0 {vdd}
+
+* whole blocks
+* the loops below open subcircuits of core, flash and trim_dac, whose netlists
+* come only with an instance of each block. the flash also gives the window-top
+* tap. trim_dac and core take no part in any loop.
+xflash held held held held held held held held held held held held held held held held held held held held
++ 0 0 0 0 0 0 0 0 0 0
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
++ vtop_ref vr0 vr1 vr2 vr3 vr4 ib_flash vdd 0 flash
+vheld held 0 {vdd*0.75}
+iflash ib_flash 0 10u
+xtrim 0 0 0 0 0 0 vtop_ref vdd vdd vdd vdd vdd vdd 0 trim_dac
+xcore vdd vdd vdd vdd vdd vdd ib_core vdd 0 core
+icore ib_core 0 5u
+
+* reference loop
+* the switched capacitor is replaced by its average resistor 1/(f*C), 167 kohm
+* for 0.60 pF at 10 MHz. this estimates the average load only.
+rswitched vdd y_reference {1/(10e6*0.60e-12)}
+xreference x_reference y_reference vtop_ref mirror_ref vdd 0 trim_reference
+vz_reference x_reference y_reference dc 0 ac 1
+iz_reference 0 x_reference dc 0 ac 0
+
+* booster loop with no signal
+xsplit_idle in_idle x_booster_idle vcas_idle idle0 idle1 idle2 idle3 idle4 0 splitter
+xboost_idle in_idle y_booster_idle vcas_idle bias_idle vdd 0 booster
+vz_booster_idle x_booster_idle y_booster_idle dc 0 ac 1
+iz_booster_idle 0 x_booster_idle dc 0 ac 0
+cwire_in_idle in_idle 0 20f
+cwire_vcas_idle vcas_idle 0 10f
+ibias_idle bias_idle 0 5u
+ipedestal_idle in_idle 0 4.05u
+rline_idle in_idle line_idle 50
+cline_idle line_idle 0 10p
+isignal_idle line_idle 0 0
+xint_idle0 hold_idle0 vdd idle0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_idle1 hold_idle1 vdd idle1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle2 hold_idle2 vdd idle2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle3 hold_idle3 vdd idle3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle4 hold_idle4 vdd idle4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vhold_idle0 hold_idle0 0 {vdd*0.75}
+vhold_idle1 hold_idle1 0 {vdd*0.75}
+vhold_idle2 hold_idle2 0 {vdd*0.75}
+vhold_idle3 hold_idle3 0 {vdd*0.75}
+vhold_idle4 hold_idle4 0 {vdd*0.75}
+
+* booster loop at full scale
+xsplit_full in_full x_booster_full vcas_full full0 full1 full2 full3 full4 0 splitter
+xboost_full in_full y_booster_full vcas_full bias_full vdd 0 booster
+vz_booster_full x_booster_full y_booster_full dc 0 ac 1
+iz_booster_full 0 x_booster_full dc 0 ac 0
+cwire_in_full in_full 0 20f
+cwire_vcas_full vcas_full 0 10f
+ibias_full bias_full 0 5u
+ipedestal_full in_full 0 4.05u
+rline_full in_full line_full 50
+cline_full line_full 0 10p
+isignal_full line_full 0 186u
+xint_full0 hold_full0 vdd full0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_full1 hold_full1 vdd full1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full2 hold_full2 vdd full2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full3 hold_full3 vdd full3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full4 hold_full4 vdd full4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vhold_full0 hold_full0 0 {vdd*0.75}
+vhold_full1 hold_full1 0 {vdd*0.75}
+vhold_full2 hold_full2 0 {vdd*0.75}
+vhold_full3 hold_full3 0 {vdd*0.75}
+vhold_full4 hold_full4 0 {vdd*0.75}
+
+* flash buffer at the window top and floor, loaded by its fifteen preamps
+xbuffer_top mux_top x_buffer_top y_buffer_top ib_top vdd 0 flash_buffer
+vz_buffer_top x_buffer_top y_buffer_top dc 0 ac 1
+iz_buffer_top 0 x_buffer_top dc 0 ac 0
+ibuffer_top vdd ib_top 10u
+vmux_top mux_source_top 0 {vdd*2/3}
+rmux_top mux_source_top mux_top 2k
+xladder_top vtop_top vr0_top vr1_top vr2_top vr3_top vr4_top t1_top t2_top t3_top t4_top t5_top t6_top t7_top t8_top t9_top t10_top t11_top t12_top t13_top t14_top t15_top vdd 0 flash_ladder
+ipreamp_top vdd nbias_top 10u
+xpreamp_bias_top nbias_top nbias_top 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreamp_top0 t1_top y_buffer_top pp_top0 pn_top0 nbias_top vdd 0 flash_preamp
+xpreamp_top1 t2_top y_buffer_top pp_top1 pn_top1 nbias_top vdd 0 flash_preamp
+xpreamp_top2 t3_top y_buffer_top pp_top2 pn_top2 nbias_top vdd 0 flash_preamp
+xpreamp_top3 t4_top y_buffer_top pp_top3 pn_top3 nbias_top vdd 0 flash_preamp
+xpreamp_top4 t5_top y_buffer_top pp_top4 pn_top4 nbias_top vdd 0 flash_preamp
+xpreamp_top5 t6_top y_buffer_top pp_top5 pn_top5 nbias_top vdd 0 flash_preamp
+xpreamp_top6 t7_top y_buffer_top pp_top6 pn_top6 nbias_top vdd 0 flash_preamp
+xpreamp_top7 t8_top y_buffer_top pp_top7 pn_top7 nbias_top vdd 0 flash_preamp
+xpreamp_top8 t9_top y_buffer_top pp_top8 pn_top8 nbias_top vdd 0 flash_preamp
+xpreamp_top9 t10_top y_buffer_top pp_top9 pn_top9 nbias_top vdd 0 flash_preamp
+xpreamp_top10 t11_top y_buffer_top pp_top10 pn_top10 nbias_top vdd 0 flash_preamp
+xpreamp_top11 t12_top y_buffer_top pp_top11 pn_top11 nbias_top vdd 0 flash_preamp
+xpreamp_top12 t13_top y_buffer_top pp_top12 pn_top12 nbias_top vdd 0 flash_preamp
+xpreamp_top13 t14_top y_buffer_top pp_top13 pn_top13 nbias_top vdd 0 flash_preamp
+xpreamp_top14 t15_top y_buffer_top pp_top14 pn_top14 nbias_top vdd 0 flash_preamp
+
+xbuffer_floor mux_floor x_buffer_floor y_buffer_floor ib_floor vdd 0 flash_buffer
+vz_buffer_floor x_buffer_floor y_buffer_floor dc 0 ac 1
+iz_buffer_floor 0 x_buffer_floor dc 0 ac 0
+ibuffer_floor vdd ib_floor 10u
+vmux_floor mux_source_floor 0 {vdd*5/6}
+rmux_floor mux_source_floor mux_floor 2k
+xladder_floor vtop_floor vr0_floor vr1_floor vr2_floor vr3_floor vr4_floor t1_floor t2_floor t3_floor t4_floor t5_floor t6_floor t7_floor t8_floor t9_floor t10_floor t11_floor t12_floor t13_floor t14_floor t15_floor vdd 0 flash_ladder
+ipreamp_floor vdd nbias_floor 10u
+xpreamp_bias_floor nbias_floor nbias_floor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreamp_floor0 t1_floor y_buffer_floor pp_floor0 pn_floor0 nbias_floor vdd 0 flash_preamp
+xpreamp_floor1 t2_floor y_buffer_floor pp_floor1 pn_floor1 nbias_floor vdd 0 flash_preamp
+xpreamp_floor2 t3_floor y_buffer_floor pp_floor2 pn_floor2 nbias_floor vdd 0 flash_preamp
+xpreamp_floor3 t4_floor y_buffer_floor pp_floor3 pn_floor3 nbias_floor vdd 0 flash_preamp
+xpreamp_floor4 t5_floor y_buffer_floor pp_floor4 pn_floor4 nbias_floor vdd 0 flash_preamp
+xpreamp_floor5 t6_floor y_buffer_floor pp_floor5 pn_floor5 nbias_floor vdd 0 flash_preamp
+xpreamp_floor6 t7_floor y_buffer_floor pp_floor6 pn_floor6 nbias_floor vdd 0 flash_preamp
+xpreamp_floor7 t8_floor y_buffer_floor pp_floor7 pn_floor7 nbias_floor vdd 0 flash_preamp
+xpreamp_floor8 t9_floor y_buffer_floor pp_floor8 pn_floor8 nbias_floor vdd 0 flash_preamp
+xpreamp_floor9 t10_floor y_buffer_floor pp_floor9 pn_floor9 nbias_floor vdd 0 flash_preamp
+xpreamp_floor10 t11_floor y_buffer_floor pp_floor10 pn_floor10 nbias_floor vdd 0 flash_preamp
+xpreamp_floor11 t12_floor y_buffer_floor pp_floor11 pn_floor11 nbias_floor vdd 0 flash_preamp
+xpreamp_floor12 t13_floor y_buffer_floor pp_floor12 pn_floor12 nbias_floor vdd 0 flash_preamp
+xpreamp_floor13 t14_floor y_buffer_floor pp_floor13 pn_floor13 nbias_floor vdd 0 flash_preamp
+xpreamp_floor14 t15_floor y_buffer_floor pp_floor14 pn_floor14 nbias_floor vdd 0 flash_preamp
+
+.control
+set num_threads=1
+set loops = ( reference booster_idle booster_full buffer_top buffer_floor )
+
+* voltage injection
+ac dec 40 100 10g
+foreach loop $loops
+  alter @vz_{$loop}[acmag] = 0
+  alter @iz_{$loop}[acmag] = 1
+end
+
+* current injection
+ac dec 40 100 10g
+
+foreach loop $loops
+  let tv = -ac1.y_{$loop} / ac1.x_{$loop}
+  let ti = ac2.vz_{$loop}#branch / (1 - ac2.vz_{$loop}#branch)
+  let gain = (tv * ti - 1) / (tv + ti + 2)
+  let magnitude = mag(gain)
+  let phase = cph(gain) * 180 / pi
+  let phase = phase - 360 * floor(phase[0] / 360 + 0.5)
+  meas ac ugf_{$loop} when magnitude=1 cross=last
+  meas ac phase_{$loop} find phase at=ugf_{$loop}
+  let margin = 180 + phase_{$loop}
+  echo "pm_deg = $&margin"
+end
+.endc
+
+.end

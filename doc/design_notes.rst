@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each note records a failure met during design, its cause and the fix.
+
+Front end
+---------
+
+Booster gain too high
+   With a 25 uA booster (pfet load of L = 1 um, LVT amplifier of L = 0.5 um)
+   the loop gain was 56 and the phase margin 25 to 39 degrees. Minimum-length
+   devices bring the gain to about 6.
+
+Slow input response
+   A 25 uA booster with 2 pF on vg let the sixteen unit gates slew for about
+   20 ns after a pulse edge, and the input rang. A 1 pC pulse put 1.11 pC in its
+   slice and -0.09 pC in the next. The booster load was raised to 100 uA and the
+   capacitor removed. This costs about 0.2 mW against the plan's 25 uA.
+
+Loop gain varied with corner
+   With the gain set by device output resistance alone, the booster gain ran
+   from 4 at ff_hot to 8 at ss_cold, and carry from 4.3 % (slow recovery) to
+   -1.2 % (ringing). Two unit-sized diodes from vg to `in` make the gain fall
+   with signal in the same way at every corner, giving 0.5 to 1.0 % carry. They
+   take 2 of 18 shares of the input, so every range's share is its unit count
+   over 18, and the trim DAC's input sink is scaled by 18/16 to keep range 0's
+   pedestal at the window floor.
+
+Split cannot use held drops
+   At 1 pC range 0 is overloaded (0.93 V above its pedestal), so the split
+   bench measures the charge through each range output with probes.
+
+Parameter name clash
+   An inverter parameter named `ln` clashed with ngspice's ln() function and gave
+   a formula error. It is named `lengthn`.
+
+Reset against INT timing
+   With a 4-stage INT buffer against one stage for reset, the reset device was
+   off only 0.2 ns before the INT switch closed. A 6-stage INT buffer gives about
+   0.3 ns.
+
+`in` above its budget
+   At ss_cold `in` sits at 0.50 V against the plan's 0.40 V, because an
+   nfet_01v8_lvt at 25 uA needs about 0.49 V even at W/L of 460. The stack
+   still holds at full scale (unit drain 0.185 V above `in`, out0 at 0.7 V, vg
+   at 1.40 V against its 1.41 V limit).
+
+Bias
+----
+
+Reference loop needed a huge compensation capacitor
+   A plain nfet sink on the held node sees the switched capacitor's average
+   185 kohm, which needed tens of pF for stability and made start-up slew
+   limited. A pfet follower makes the held node low-impedance.
+
+Non-overlap generator locked up at power-up
+   The feedback was taken after an even number of inversions from the other
+   switch's gate, so both NOR gates held both phases off. It is taken after
+   three inversions.
+
+MOS capacitors wired as diodes
+   Drain and gate were on the same node. Drain, source and body go to vss.
+
+Narrow trim units lost current
+   With 0.5 um units, code 31 reached only 1.196 of code 16 because of the
+   narrow-width threshold shift. Units of 1 um by 4 um give 1.214.
+
+Start-up against ripple
+   A 136 kohm gate filter gave 7 us start-up, and a 5 pF held capacitor gave
+   2 % ripple. 10 pF with about 70 kohm settles in 5 to 6 us with under 0.3 %
+   ripple.
+
+Model check at ss
+   A pfet of W = 0.42 um and L = 20 um has a negative PCLM at ss in plain
+   ngspice, a fatal model check. It is drawn at L = 15 um.
+
+Wrong bench loads
+   The bias outputs were first shorted to vdd, which inflated the sinks by
+   18 %. The startup bench loads each output with the receiving block's own
+   diode.
+
+Channel
+-------
+
+Full scale with low MIM at 1.71 V
+   Capacitors drawn 8 % large still leave range 4 at 8.4 pC with MIM 12 %
+   low at 1.71 V, because the window shrinks with vdd. Every integrating
+   capacitor and the reference capacitor are drawn at 0.60 pF (1.20 pF for
+   range 4). Range 4 then spans 18 x 1.06 pF x 0.55 V = 10.5 pC there.
+
+Reference settling in the benches
+   The reference takes 5 to 6 us to start from a supply ramp, which is longer
+   than any block bench. The benches start it near its settled state with .ic
+   and give it 1 us before the first slice. Its own start-up is the startup
+   bench.
