@@ -30,16 +30,32 @@ class InputError(Exception):
     pass
 
 
+# each held capacitor shares with two sensing paths precharged to the window top, of
+# 25 fF each, which pulls its drop towards the top by this fraction
+SENSING = 50e-15
+
+
+def sharing(exponent):
+    return SENSING / (CAPACITANCE[exponent] + SENSING)
+
+
+def seen(vdd, exponent, drop):
+    """Drop as the flash reads it after the charge sharing of both sensing paths."""
+    share = sharing(exponent)
+    return (1 - share) * drop + share * vdd / 3
+
+
 def pedestals(vdd):
-    """Nominal drop of each range with no signal: range 0 trimmed to the window floor."""
-    floor = vdd / 6
-    quiescent = floor * CAPACITANCE[0] / SHARE[0]
+    """Drop of each range with no signal, range 0 trimmed so that the flash sees the floor."""
+    share = sharing(0)
+    floor_drop = (vdd / 6 - share * vdd / 3) / (1 - share)
+    quiescent = floor_drop * CAPACITANCE[0] / SHARE[0]
     return [quiescent * SHARE[r] / CAPACITANCE[r] for r in range(5)]
 
 
 def bin_charge(vdd, exponent):
     """Input charge of one mantissa step in a range."""
-    return (vdd / 6 / 16) * CAPACITANCE[exponent] / SHARE[exponent]
+    return (vdd / 6 / 16) * CAPACITANCE[exponent] / SHARE[exponent] / (1 - sharing(exponent))
 
 
 def nominal_code(vdd, charge):
@@ -49,16 +65,17 @@ def nominal_code(vdd, charge):
     for r in range(5):
         drop = pedestal[r] + charge * SHARE[r] / CAPACITANCE[r]
         if drop <= top or r == 4:
-            mantissa = int(np.floor((drop - floor) / lsb))
+            mantissa = int(np.floor((seen(vdd, r, drop) - floor) / lsb))
             return r, min(max(mantissa, 0), 15)
     raise AssertionError
 
 
 def decode(vdd, exponent, mantissa):
     """Charge at the centre of a code's bin on the nominal transfer function."""
-    floor = vdd / 6
+    floor, top = vdd / 6, vdd / 3
     lsb = floor / 16
-    drop = floor + (mantissa + 0.5) * lsb
+    share = sharing(exponent)
+    drop = (floor + (mantissa + 0.5) * lsb - share * top) / (1 - share)
     return (drop - pedestals(vdd)[exponent]) * CAPACITANCE[exponent] / SHARE[exponent]
 
 

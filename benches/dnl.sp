@@ -125,7 +125,6 @@ let first_drop = 0
 let first_level = 0
 let estimate = 0
 let next_estimate = 0
-let next_level = 0
 
 while k lt 15
   set index = "$&k"
@@ -263,9 +262,9 @@ print tests lsb
 print threshold_lsb
 setplot new
 let code = vector(15) + 1
-let drop = const.thresholds
+let threshold_drop = const.thresholds
 let supply = vector(15)*0 + const.lsb*96
-wrdata thresholds.txt drop supply
+wrdata thresholds.txt threshold_drop supply
 rusage time
 .endc
 .end

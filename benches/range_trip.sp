@@ -149,6 +149,7 @@ let wrong = 5*mean(lows gt 0.1*supply) + 5*mean(highs lt 0.9*supply)
 let lower = vector(5)*0 + supply/3 - 0.02
 let upper = vector(5)*0 + supply/3 + 0.02
 let taps = vector(5)*0
+let held = vector(5)*0
 let step = 0
 while step lt 10
   let middle = (lower + upper)/2
@@ -169,6 +170,11 @@ while step lt 10
   meas tran tap2 find v(vr2) at=51n
   meas tran tap3 find v(vr3) at=51n
   meas tran tap4 find v(vr4) at=51n
+  meas tran held0 find v(cap00) at=1.5n
+  meas tran held1 find v(cap10) at=1.5n
+  meas tran held2 find v(cap20) at=1.5n
+  meas tran held3 find v(cap30) at=1.5n
+  meas tran held4 find v(cap40) at=1.5n
   setplot const
   let decisions = vector(5)
   let decisions[0] = {$run}.decision0
@@ -181,6 +187,11 @@ while step lt 10
   let taps[2] = {$run}.tap2
   let taps[3] = {$run}.tap3
   let taps[4] = {$run}.tap4
+  let held[0] = {$run}.held0
+  let held[1] = {$run}.held1
+  let held[2] = {$run}.held2
+  let held[3] = {$run}.held3
+  let held[4] = {$run}.held4
   destroy $run
   let above = decisions gt supply/2
   let upper = above*middle + (1 - above)*upper
@@ -188,8 +199,10 @@ while step lt 10
   let step = step + 1
 end
 
-* trip point as a drop, less the tap's own drop
-let trip_offset = 1000*((lower + upper)/2 - (supply - taps))
+* trip point as the held drop, less the tap's own drop
+* The held voltage is read after the load switch has opened, so its charge
+* injection does not count against the comparator.
+let trip_offset = 1000*(taps - held)
 let trip_offset_mv0 = trip_offset[0]
 let trip_offset_mv1 = trip_offset[1]
 let trip_offset_mv2 = trip_offset[2]

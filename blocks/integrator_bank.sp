@@ -7,30 +7,30 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lengthp} ad={wp*0.29} as={wp*0.
 + int0 int1 int2 int3 rst0 rst1 rst2 rst3 ib_bank vdd vss
 
 * integrating capacitors, bottom plate on vdd
-xc00 cap00 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.60 pf, full scale holds with low mim at 1.71 v
-xc01 cap01 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc02 cap02 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc03 cap03 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc10 cap10 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc11 cap11 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc12 cap12 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc13 cap13 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc20 cap20 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc21 cap21 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc22 cap22 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc23 cap23 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc30 cap30 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc31 cap31 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc32 cap32 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc33 cap33 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc40a cap40 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ two units keep range 4 at twice range 3
-xc40b cap40 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc41a cap41 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc41b cap41 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc42a cap42 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc42b cap42 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc43a cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xc43b cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+xc00 cap00 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73  $ 0.57 pf, 0.60 pf with the node's switches and wiring
+xc01 cap01 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc02 cap02 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc03 cap03 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc10 cap10 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc11 cap11 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc12 cap12 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc13 cap13 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc20 cap20 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc21 cap21 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc22 cap22 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc23 cap23 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc30 cap30 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc31 cap31 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc32 cap32 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc33 cap33 vdd sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc40a cap40 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95  $ two 0.585 pf units, 1.20 pf with the node
+xc40b cap40 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc41a cap41 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc41b cap41 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc42a cap42 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc42b cap42 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc43a cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
+xc43b cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95
 
 * reset to vdd
 xreset00 cap00 rstn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ small, to keep its charge injection near 1 mv

@@ -61,7 +61,7 @@ xmshiftbias gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 * follower and reference diode
 xmfollow mirror gate node vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ weak inversion, low vsg and high gm
 xchold vss node vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pF, dump ripple about 30 mV
-xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=56.89 l=4 ad=16.5 as=16.5 pd=114.36 ps=114.36  $ 64 x 16/18 units, since the vg diodes of the core take 2/18 of the input
+xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 64 trim units of 1/4
 xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF; a mos gate this close to threshold gives little
 .ends
 
@@ -82,10 +82,10 @@ xcfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF
 
 * bias sinks
 * shorter than the trim units to save area, so their widths come from simulation.
-xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=52.16 l=2 ad=15.13 as=15.13 pd=104.9 ps=104.9  $ 5 uA
-xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=20.96 l=2 ad=6.08 as=6.08 pd=42.5 ps=42.5  $ 2 uA
-xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=52.16 l=2 ad=15.13 as=15.13 pd=104.9 ps=104.9  $ 5 uA
-xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=106.32 l=2 ad=30.83 as=30.83 pd=213.22 ps=213.22  $ 10 uA
+xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=58.68 l=2 ad=17.02 as=17.02 pd=117.94 ps=117.94  $ 5 uA
+xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=23.58 l=2 ad=6.84 as=6.84 pd=47.74 ps=47.74  $ 2 uA
+xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=58.68 l=2 ad=17.02 as=17.02 pd=117.94 ps=117.94  $ 5 uA
+xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8  $ 10 uA
 
 * trim bits
 xtb0 trim0 bit0_n vdd vss trim_inverter

@@ -84,9 +84,17 @@ Channel
 
 Full scale with low MIM at 1.71 V
    Capacitors drawn 8 % large still leave range 4 at 8.4 pC with MIM 12 %
-   low at 1.71 V, because the window shrinks with vdd. Every integrating
-   capacitor and the reference capacitor are drawn at 0.60 pF (1.20 pF for
-   range 4). Range 4 then spans 18 x 1.06 pF x 0.55 V = 10.5 pC there.
+   low at 1.71 V, because the window shrinks with vdd. Every integrating node
+   is sized to 0.60 pF (1.20 pF for range 4) and so is the reference
+   capacitor. Range 4 then spans 18 x 1.06 pF x 0.55 V = 10.5 pC there.
+
+Integrating nodes larger than drawn
+   With 0.60 pF drawn, the switch junctions, gate overlap and wiring added
+   about 30 fF to each integrating node, so the gain was 5 % low and a 6 pC
+   pulse read 431 fC low at tt (more than two bins of range 3). The
+   capacitors are drawn at 0.570 pF (ranges 0 to 3) and 2 x 0.585 pF
+   (range 4), so that each node with its parasitics is 0.60 or 1.20 pF and
+   equals the reference capacitor.
 
 Reference settling in the benches
    The reference takes 5 to 6 us to start from a supply ramp, which is longer

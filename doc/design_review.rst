@@ -100,13 +100,16 @@ come from the first review and rows S1 and S2 from a second reading of the plan.
        the clamp during a 3 ns gap, 0.47 pC at the input, which neither slice
        reads.
      - high
-     - The INT switches cross over, so the next switch closes before the last
-       one opens, and no slice current reaches a clamp.
-     - carry and split benches at the handover
+     - The INT switches cross over: the next switch closes about 0.3 ns
+       before the last one opens, so no slice current reaches a clamp.
+     - carry bench (the slice before a 2 pC pulse reads 0.2 fC more);
+       a pulse straddling a slice boundary is not yet in a bench (pending)
    * - S2
      - The 8 % capacitor margin of R4 was checked only at 1.89 V. With MIM
        12 % low at 1.71 V range 4 spans 16 x 0.950 pF x 0.552 V = 8.4 pC, so
        9 pC saturates at (4, 15).
      - high
-     - To be decided in the design, see the notes.
+     - Every integrating node is sized to 0.60 pF (1.20 pF for range 4) with
+       its parasitics, and the reference capacitor to 0.60 pF, so range 4
+       spans 10.5 pC with MIM 12 % low at 1.71 V.
      - recorded sweep of low MIM at 1.71 V (pending)

@@ -26,15 +26,22 @@ def nominal_words(charges):
 
 
 class TransferFunction(unittest.TestCase):
-    def test_pedestals_halve_from_the_window_floor(self):
-        self.assertEqual([round(p, 6) for p in post.pedestals(VDD)], [0.3, 0.15, 0.075, 0.0375, 0.01875])
+    def test_pedestals_halve_below_the_seen_floor(self):
+        # 0.3 V seen is 0.275 V held once 50 fF at 0.6 V has shared with 0.60 pF
+        self.assertEqual([round(p, 6) for p in post.pedestals(VDD)], [0.275, 0.1375, 0.06875, 0.034375, 0.017187])
+        self.assertAlmostEqual(post.seen(VDD, 0, 0.275), 0.3, places=12)
+
+    def test_sharing_pulls_towards_the_top(self):
+        self.assertGreater(post.seen(VDD, 2, 0.4), 0.4)
+        self.assertLess(post.seen(VDD, 2, 0.7), 0.7)
+        self.assertAlmostEqual(post.seen(VDD, 2, 0.6), 0.6, places=12)
 
     def test_bins(self):
-        self.assertAlmostEqual(post.bin_charge(VDD, 0), 25.3125e-15, delta=1e-18)
-        self.assertAlmostEqual(post.bin_charge(VDD, 4), 405e-15, delta=1e-17)
+        self.assertAlmostEqual(post.bin_charge(VDD, 0), 27.421875e-15, delta=1e-18)
+        self.assertAlmostEqual(post.bin_charge(VDD, 4), 421.875e-15, delta=1e-17)
 
     def test_decode_of_code_zero(self):
-        self.assertAlmostEqual(post.decode(VDD, 0, 0), 12.65625e-15, delta=1e-18)
+        self.assertAlmostEqual(post.decode(VDD, 0, 0), 13.7109375e-15, delta=1e-18)
 
     def test_one_picocoulomb_lands_near_the_top_of_range_one(self):
         self.assertEqual(post.nominal_code(VDD, 1e-12), (1, 11))
