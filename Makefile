@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all channel logic-bench unit test pending clean
+.PHONY: all channel range-trip logic-bench unit test pending clean
 
 all: $(COSIM)
 
@@ -17,6 +17,10 @@ $(COSIM): rtl/channel_cosim.sv $(RTL)
 channel: all
 	signoff sim $(MAIN) channel --corner $(CORNER)
 	@grep "^slice" build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
+
+# range comparator trip points against their taps, at every corner
+range-trip:
+	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) range_trip --corner $$corner; done
 
 # self-checking logic testbench and reset test
 logic-bench: build/logic/channel_logic_tb
