@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all channel range-trip logic-bench unit test pending clean
+.PHONY: all channel plots range-trip logic-bench unit test pending clean
 
 all: $(COSIM)
 
@@ -17,6 +17,10 @@ $(COSIM): rtl/channel_cosim.sv $(RTL)
 channel: all
 	signoff sim $(MAIN) channel --corner $(CORNER)
 	@grep "^slice" build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
+
+# transfer plot from the last make channel run
+plots:
+	python3 doc/plot_channel.py build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log doc/channel_transfer.png
 
 # range comparator trip points against their taps, at every corner
 range-trip:

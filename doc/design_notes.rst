@@ -1,7 +1,10 @@
 Design notes
 ============
 
-Each note records a failure met during design, its cause and the fix.
+Each note records a failure met during design, its cause and the fix. The
+figures come from schematic simulations of the block benches and scratch decks
+during design, at tt unless a corner is named, and some predate the final
+sizes.
 
 Front end
 ---------
@@ -78,6 +81,50 @@ Wrong bench loads
    The bias outputs were first shorted to vdd, which inflated the sinks by
    18 %. The startup bench loads each output with the receiving block's own
    diode.
+
+Sensing
+-------
+
+Weak long pfets
+   A pfet_01v8 at 10 uA needed 1.4 V of gate drive at W/L = 2, so the bias
+   node fell to 0.4 V and the buffer output starved. The bias mirrors and the
+   buffer load use pfet_01v8_lvt.
+
+Latches fired on the wrong edge
+   An even number of inverters made the fire signal follow the clock. A chain
+   of three fires them at the falling edge.
+
+Buffer input loaded the mux
+   Body effect left about 20 % of the input gate capacitance unbootstrapped,
+   which put 57 fF on the sensing path. The input pair sits in its own p-well
+   with the bulk tied to the tail, which brings the path to about 28 fF.
+
+Buffer lost gain at the window floor
+   The first LVT load (W = 20 um, L = 3 um) left saturation and gave -28 mV
+   of error at 1.55 V. It is W = 60 um, L = 2 um.
+
+Latch kickback on the buffer output
+   At fire the shared buffer output stepped by 11 mV, a code-dependent offset.
+   A cascode in each flash preamp brings the step under 0.5 mV.
+
+Ladder taps pushed by the preamps
+   The preamp inputs moved the taps by up to 26 mV while the buffer slewed, and
+   4 mV were left at fire. A 0.5 pF capacitor to vdd on each tap cut the kick
+   at fire from 17 to 2.4 mV, but the slow shift remains, and with the buffer
+   still settling at the falling edge it makes the mean code 1.13 LSB wide
+   and the nominal DNL 0.34 LSB. This is open.
+
+Sensing switches open after the fire
+   Opening the sensing switches before the comparators fire would dump their
+   charge onto the small sampled node (about 9 mV). The latches fire about
+   0.7 ns after the falling edge and the switches open about 6 ns later, so
+   the charge lands on the integrating capacitor.
+
+Slow operating point in the dnl bench
+   The latches are evaluating at t = 0, so each one-period test needs about
+   500 gmin-stepping iterations. The bisection starts from an estimate read off
+   the preamp output and needs about six tests a code, about 10 CPU minutes a
+   sample.
 
 Channel
 -------

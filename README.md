@@ -19,7 +19,35 @@ are compared, digitized and reset.
                                                               capid, exponent, mantissa, valid
 ```
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic, simulated by `signoff run signoff/lipsplitcolumn.toml` (the whole CI run of `make test`) at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). No block is drawn yet, so no figure comes from an extracted layout. The real-number model is not yet compared with the transistors.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| split_ratio (split.error_pct) | at most 8 % | 1.23 | 1.00 | 1.22 | met |
+| split_ratio_mismatch, 20 samples a corner | at most 8 % | worst of 60: 3.93 (ss_cold) | | | met |
+| linearity (linearity.error_ratio) | at most 1 | 0.32 | 0.69 | 0.29 | met |
+| carry (carry.carry_pct) | at most 1.5 % | 0.71 | 0.78 | 1.61 | missed at ff_hot, pending |
+| noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.88 | 0.87 | 0.90 | met |
+| dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.34 to 0.70 | | | one sample missed, pending |
+| power (channel.power_mw) | at most 0.9 mW | 0.80 | (0.69) | (0.96) | met at tt, the only corner specified |
+| function_typical (channel.code_errors) | 0 | 0 | (7) | (8) | met at tt, the only corner required |
+| function_corners (channel.function_errors) | 0 | 0 | 0 | 0 | met |
+| stability (stability.pm_deg, worst loop) | at least 45 deg | 55.2 | 55.9 | 56.2 | met |
+| startup (startup.settle_us) | at most 10 us | 4.68 | 5.78 | 4.18 | met |
+| capid_pedestal, stretch | at most 0.25 LSB | 1.12 | 0.57 | 0.81 | missed, gates nothing |
+| carry_stretch, stretch | at most 0.5 % | 0.71 | 0.78 | 1.61 | missed, gates nothing |
+| reconstruction (model.recon_ratio) | at most 1 | | | | model bench not built, pending |
+| model_agreement (channel.model_disagree) | 0 | | | | not measured, pending |
+| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
+| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.077 ns | | | met |
+
+Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. Calibration, which belongs to the model bench, is not built yet.
+
+The datasheet (doc/datasheet.rst) describes the design and its transfer function, doc/design_review.rst the review of the plan and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on the schematic.
+
+Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
 ## Use
 
