@@ -145,10 +145,11 @@ Integrating nodes larger than drawn
 
 Carry at ff_hot
    The carry bench reads 1.61 % at ff_hot against 1.5 %, and 1.23 % with plain
-   current sinks in place of the trim DAC. The input step couples through the
-   input sink's gate-drain capacitance into the shared mirror gate line, and
-   the reference, started from tt node voltages, still drifts by up to 2 % at
-   ff_hot between 1 and 3 us (trim DAC alone from the bench's start state).
+   current sinks in place of the trim DAC. Two causes are suspected and not yet
+   separated. The reference, started from tt node voltages, still drifts by up
+   to 2 % at ff_hot between 1 and 3 us (trim DAC alone from the bench's start
+   state), and the input step may couple through the input sink's gate-drain
+   capacitance into the shared mirror gate line.
    Attempt 1 put 4 pF on the mirror gate line in place of 1 pF. Carry read
    1.11 %, but the empty slice's pedestal moved by 12 %, which shows that the
    slower line had not settled within the bench, so the figure was not trusted
