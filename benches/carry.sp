@@ -7,8 +7,8 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * detector line
-iin line vss pwl(1000n 0 1302.5n 0 1303.5n 40u 1352.5n 40u
-+ 1353.5n 0)
+iin line vss pwl(3000n 0 3302.5n 0 3303.5n 40u 3352.5n 40u
++ 3353.5n 0)
 cline line vss 10p
 rline line in 50
 
@@ -25,8 +25,9 @@ xbias clk trim_low trim_low trim_low trim_low trim_high vtop in ib_core ib_bank 
 xload_range ib_range ib_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_flash ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* the reference starts near its settled state and gets 1 us to settle before the
-* first slice, so every stimulus below starts 1 us late
+* the reference starts near its settled state and gets 3 us to settle before the
+* first slice, so every stimulus below starts 3 us late; carry is a small difference
+* of two pedestals, which any drift of the bias would move
 .ic v(xbias.held)={vdd*2/3} v(xbias.xloop.amp)={vdd*2/3+0.06}
 + v(xbias.xloop.gate)=0.52 v(xbias.diode)=0.54 v(xbias.mirror)=0.54
 
@@ -85,29 +86,29 @@ crange43 cap43 vss 25f
 cflash43 cap43 vss 25f
 
 * control from the channel logic
-vint0 int0_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1402n 0 1403n {vdd} 1502n {vdd} 1503n 0)
+vint0 int0_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3402n 0 3403n {vdd} 3502n {vdd} 3503n 0)
 rint0 int0_src int0 200
-vrst0 rst0_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1302n 0 1303n {vdd} 1402n {vdd} 1403n 0)
+vrst0 rst0_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3302n 0 3303n {vdd} 3402n {vdd} 3403n 0)
 rrst0 rst0_src rst0 200
-vint1 int1_src vss pwl(1000n 0 1102n 0 1103n {vdd} 1202n {vdd} 1203n 0 1502n 0 1503n {vdd} 1602n {vdd} 1603n 0)
+vint1 int1_src vss pwl(3000n 0 3102n 0 3103n {vdd} 3202n {vdd} 3203n 0 3502n 0 3503n {vdd} 3602n {vdd} 3603n 0)
 rint1 int1_src int1 200
-vrst1 rst1_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1402n 0 1403n {vdd} 1502n {vdd} 1503n 0)
+vrst1 rst1_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3402n 0 3403n {vdd} 3502n {vdd} 3503n 0)
 rrst1 rst1_src rst1 200
-vint2 int2_src vss pwl(1000n 0 1202n 0 1203n {vdd} 1302n {vdd} 1303n 0 1602n 0 1603n {vdd})
+vint2 int2_src vss pwl(3000n 0 3202n 0 3203n {vdd} 3302n {vdd} 3303n 0 3602n 0 3603n {vdd})
 rint2 int2_src int2 200
-vrst2 rst2_src vss pwl(1000n {vdd} 1202n {vdd} 1203n 0 1502n 0 1503n {vdd} 1602n {vdd} 1603n 0)
+vrst2 rst2_src vss pwl(3000n {vdd} 3202n {vdd} 3203n 0 3502n 0 3503n {vdd} 3602n {vdd} 3603n 0)
 rrst2 rst2_src rst2 200
-vint3 int3_src vss pwl(1000n 0 1302n 0 1303n {vdd} 1402n {vdd} 1403n 0)
+vint3 int3_src vss pwl(3000n 0 3302n 0 3303n {vdd} 3402n {vdd} 3403n 0)
 rint3 int3_src int3 200
-vrst3 rst3_src vss pwl(1000n {vdd} 1102n {vdd} 1103n 0 1202n 0 1203n {vdd} 1302n {vdd} 1303n 0 1602n 0 1603n {vdd})
+vrst3 rst3_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3202n 0 3203n {vdd} 3302n {vdd} 3303n 0 3602n 0 3603n {vdd})
 rrst3 rst3_src rst3 200
 
 .control
 set num_threads=1
 save v(vdd) v(cap00) v(cap02) v(out0)
-tran 0.1n 1600n
+tran 0.1n 3600n
 linearize v(vdd) v(cap00) v(cap02) v(out0)
-let time = time - 1u
+let time = time - 3u
 set wr_singlescale
 set wr_vecnames
 wrdata carry.txt v(vdd) v(cap00) v(cap02) v(out0)

@@ -144,19 +144,21 @@ Integrating nodes larger than drawn
    equals the reference capacitor.
 
 Carry at ff_hot
-   The carry bench reads 1.61 % at ff_hot against 1.5 %, and 1.23 % with plain
-   current sinks in place of the trim DAC. Two causes are suspected and not yet
-   separated. The reference, started from tt node voltages, still drifts by up
-   to 2 % at ff_hot between 1 and 3 us (trim DAC alone from the bench's start
-   state), and the input step may couple through the input sink's gate-drain
-   capacitance into the shared mirror gate line.
-   Attempt 1 put 4 pF on the mirror gate line in place of 1 pF. Carry read
-   1.11 %, but the empty slice's pedestal moved by 12 %, which shows that the
-   slower line had not settled within the bench, so the figure was not trusted
-   and the change was not kept. The row stays open.
+   The carry bench first read 1.61 % at ff_hot against 1.5 %, and 1.23 % with
+   plain current sinks in place of the trim DAC. The reference, started from tt
+   node voltages, still drifted by up to 2 % at ff_hot between 1 and 3 us (trim
+   DAC alone from the bench's start state), and carry is a small difference of
+   two pedestals taken 200 ns apart. A first attempt put 4 pF on the mirror
+   gate line in place of 1 pF. Carry read 1.11 %, but the empty slice's
+   pedestal moved by 12 %, which showed that the slower line had not settled
+   within the bench, and the change was not kept. The carry bench now gives
+   the reference 3 us to settle, and reads 0.70, 0.68 and 1.44 % at tt,
+   ss_cold and ff_hot. The margin at ff_hot is small, and the bound that the
+   bench prints on the out0 parasitic (36 to 57 fF) is above the plan's
+   20 fF.
 
 Reference settling in the benches
    The reference takes 5 to 6 us to start from a supply ramp, which is longer
    than any block bench. The benches start it near its settled state with .ic
-   and give it 1 us before the first slice. Its own start-up is the startup
-   bench.
+   and give it 1 us (3 us in the carry bench) before the first slice. Its own
+   start-up is the startup bench.

@@ -28,7 +28,7 @@ Every figure below comes from the schematic, simulated by `signoff run signoff/l
 | split_ratio (split.error_pct) | at most 8 % | 1.23 | 1.00 | 1.22 | met |
 | split_ratio_mismatch, 20 samples a corner | at most 8 % | worst of 60: 3.93 (ss_cold) | | | met |
 | linearity (linearity.error_ratio) | at most 1 | 0.32 | 0.69 | 0.29 | met |
-| carry (carry.carry_pct) | at most 1.5 % | 0.71 | 0.78 | 1.61 | missed at ff_hot, pending |
+| carry (carry.carry_pct) | at most 1.5 % | 0.70 | 0.68 | 1.44 | met |
 | noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.88 | 0.87 | 0.90 | met |
 | dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.34 to 0.70 | | | one sample missed, pending |
 | power (channel.power_mw) | at most 0.9 mW | 0.80 | (0.69) | (0.96) | met at tt, the only corner specified |
@@ -37,7 +37,7 @@ Every figure below comes from the schematic, simulated by `signoff run signoff/l
 | stability (stability.pm_deg, worst loop) | at least 45 deg | 55.2 | 55.9 | 56.2 | met |
 | startup (startup.settle_us) | at most 10 us | 4.68 | 5.78 | 4.18 | met |
 | capid_pedestal, stretch | at most 0.25 LSB | 1.12 | 0.57 | 0.81 | missed, gates nothing |
-| carry_stretch, stretch | at most 0.5 % | 0.71 | 0.78 | 1.61 | missed, gates nothing |
+| carry_stretch, stretch | at most 0.5 % | 0.70 | 0.68 | 1.44 | missed, gates nothing |
 | reconstruction (model.recon_ratio) | at most 1 | | | | model bench not built, pending |
 | model_agreement (channel.model_disagree) | 0 | | | | not measured, pending |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
