@@ -112,4 +112,6 @@ come from the first review and rows S1 and S2 from a second reading of the plan.
      - Every integrating node is sized to 0.60 pF (1.20 pF for range 4) with
        its parasitics, and the reference capacitor to 0.60 pF, so range 4
        spans 10.5 pC with MIM 12 % low at 1.71 V.
-     - recorded sweep of low MIM at 1.71 V (pending)
+     - the linearity deck run once outside CI with tt devices, low MIM, high
+       resistors, 1.71 V and 25 C: range 4 holds 0.443 V at 9.04 pC against
+       a 0.570 V window top; a recorded sweep is pending
