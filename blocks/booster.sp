@@ -1,8 +1,8 @@
 .subckt booster in vg vcas ib_core vdd vss
 
 * load mirror, 5 ua in and 150 ua out
-* The load runs well above the planned 25 uA because the gate bus of the sixteen units
-* must slew about 0.1 V within a few ns of a pulse edge, or the input overshoots into the next slice.
+* the load is this large because the gate bus of the sixteen units must slew about
+* 0.1 v within a few ns of a pulse edge, or the input overshoots into the next slice.
 xpdiode ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpload vg ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=8.7 as=8.7 pd=60 ps=60  $ short, low output resistance
 

@@ -17,8 +17,8 @@ Booster gain too high
 Slow input response
    A 25 uA booster with 2 pF on vg let the sixteen unit gates slew for about
    20 ns after a pulse edge, and the input rang. A 1 pC pulse put 1.11 pC in its
-   slice and -0.09 pC in the next. The booster load was raised to 100 uA and the
-   capacitor removed. This costs about 0.2 mW against the plan's 25 uA.
+   slice and -0.09 pC in the next. The booster load was raised to 150 uA and the
+   capacitor removed. This costs about 0.23 mW more than a 25 uA booster.
 
 Loop gain varied with corner
    With the gain set by device output resistance alone, the booster gain ran

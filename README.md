@@ -58,6 +58,8 @@ Two commands do all the set-up on a fresh machine of this kind:
 | `make channel` | runs the main sequence through the whole channel at the typical corner and prints each slice's charge and code (`CORNER=ss_cold` or `ff_hot` for the others) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
+A whole `make test` takes about 36 minutes on 8 cores (about 260 CPU minutes, most of them in the dnl and split mismatch samples).
+
 The project needs these tools on the path: `signoff` (the sign-off command, version 1.6c or later), ngspice 45 with its XSPICE code models and the d_cosim Icarus interface, Icarus Verilog 13, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenSTA, the SKY130 PDK in `$PDK_ROOT`, and Python 3 with NumPy. `signoff` prints its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is released while it does.
 
 ## Files
