@@ -126,6 +126,23 @@ Slow operating point in the dnl bench
    the preamp output and needs about six tests a code, about 10 CPU minutes a
    sample.
 
+Logic
+-----
+
+Vector order in d_cosim
+   The first node of a d_cosim vector binds to its most significant bit, so a
+   list written from bit 0 up reversed every bus. channel.sp lists the vectors
+   most significant bit first.
+
+Reset in the logic testbench
+   A reset held low from time zero gave no negedge, so the registers stayed
+   unknown until the first clock edge. The testbench drives rst_n from an
+   unknown level to 0, as at power-up.
+
+String case in Icarus
+   A case statement on a string in the model's parameter reader compared
+   wrongly in Icarus and wrote the wrong table. The reader uses an if chain.
+
 Channel
 -------
 
@@ -156,6 +173,28 @@ Carry at ff_hot
    ss_cold and ff_hot. The margin at ff_hot is small, and the bound that the
    bench prints on the out0 parasitic (36 to 57 fF) is above the plan's
    20 fF.
+
+Pedestal above the floor as the flash sees it
+   With the input sink scaled by 18/16, range 0 held about 0.297 V with no
+   signal, but the two sensing paths, precharged to the window top, pulled the
+   read drop up by about 1.3 LSB, so empty slices read code 1 or 2 at tt and
+   missed the nominal transfer function. The sink is back at the plain trim
+   ratio, so the held pedestal is about 0.265 V and the flash sees it just
+   below the floor, and the nominal transfer function includes the charge
+   sharing of 50 fF of sensing load.
+
+Channel bench too slow
+   The first channel run took 24 CPU minutes at tt with the sparse solver and
+   reltol of 1e-4. The channel bench runs KLU with reltol of 1e-3 and takes
+   about 7 CPU minutes a corner. Other benches keep 1e-4, and .noise keeps the
+   sparse solver.
+
+Channel bench with an unsettled reference
+   Starting from a supply ramp, the reference was still far from settled when
+   rst_n rose, and every code was wrong (0.14 mW of supply power). The bench
+   starts the reference from .ic near its settled state and holds rst_n for
+   1 us. At ff_hot the bias may still drift by up to 2 % during the first
+   slices, as in the carry bench.
 
 Reference settling in the benches
    The reference takes 5 to 6 us to start from a supply ramp, which is longer
