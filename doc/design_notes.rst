@@ -179,9 +179,9 @@ Pedestal above the floor as the flash sees it
    signal, but the two sensing paths, precharged to the window top, pulled the
    read drop up by about 1.3 LSB, so empty slices read code 1 or 2 at tt and
    missed the nominal transfer function. The sink is back at the plain trim
-   ratio, so the held pedestal is about 0.265 V and the flash sees it just
-   below the floor, and the nominal transfer function includes the charge
-   sharing of 50 fF of sensing load.
+   ratio, which scales the held pedestal to about 0.265 V, so the flash sees it
+   just below the floor (the empty slices read code 0 at tt). The nominal
+   transfer function includes the charge sharing of 50 fF of sensing load.
 
 Channel bench too slow
    The first channel run took 24 CPU minutes at tt with the sparse solver and
