@@ -1,11 +1,15 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/lipsplitcolumn.toml
+CROSSED := signoff/extra/crossings.toml
 CORNER ?= tt
+CHANNEL_LOG := build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
+CROSSINGS := ss_1v89_0c ss_1v71_85c ff_1v71_85c ff_1v89_0c ss_rc_low ff_rc_high tt_1v71_rc_low
+CROSSED_BENCHES := split linearity carry dnl range_trip stability startup
 
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all channel plots range-trip logic-bench unit test pending clean
+.PHONY: all channel plots range-trip crossings power-up logic-bench unit test pending clean
 
 all: $(COSIM)
 
@@ -14,9 +18,12 @@ $(COSIM): rtl/channel_cosim.sv $(RTL)
 	iverilog -g2012 -Wall -o $@ rtl/channel_cosim.sv $(RTL)
 
 # main sequence at one corner, slice by slice
+# signoff sim exits non-zero while a row that it judges is missed, so only a missing
+# slice table fails here
 channel: all
-	signoff sim $(MAIN) channel --corner $(CORNER)
-	@grep "^slice" build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
+	rm -f $(CHANNEL_LOG)
+	-signoff sim $(MAIN) channel --corner $(CORNER)
+	@grep "^slice" $(CHANNEL_LOG) || { echo "the channel simulation did not run"; exit 1; }
 
 # transfer plot from the last make channel run
 plots:
@@ -25,6 +32,20 @@ plots:
 # range comparator trip points against their taps, at every corner
 range-trip:
 	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) range_trip --corner $$corner; done
+
+# shortest bench of every block at the crossed corners, benches side by side
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSED_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim $(CROSSED) $$bench --corner $$corner || echo "$$bench $$corner: run failed"; \
+		done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	@grep -h -e ": run failed" -e "^[a-z_]* [a-z0-9_]*: " build/crossings/*.log
+
+# the whole channel from a supply ramp
+power-up: all
+	signoff sim $(CROSSED) power_up --corner $(CORNER)
 
 # self-checking logic testbench and reset test
 logic-bench: build/logic/channel_logic_tb

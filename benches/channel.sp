@@ -9,8 +9,9 @@ lipsplitcolumn channel: main sequence with the logic in d_cosim
 
 vdd vdd 0 {vdd}
 
-* the reference starts near its settled state, so that it settles while rst_n is held;
-* its own start-up from a supply ramp is the startup bench
+* The reference starts near its settled state and settles through reset and the counted
+* start-up, so the sequence meets a steady pedestal. Its start-up from a supply ramp is the
+* startup bench, and the power-up run of the whole channel is benches/power_up.sp.
 .ic v(xdut.xbias.held)={vdd*2/3} v(xdut.xbias.xloop.amp)={vdd*2/3+0.06}
 + v(xdut.xbias.xloop.gate)=0.52 v(xdut.xbias.diode)=0.54 v(xdut.xbias.mirror)=0.54
 vclock clock 0 pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
@@ -27,16 +28,16 @@ vtrim0 trim0 0 0
 
 * detector line
 isignal line 0 pwl(0 0
-+ {tslice+1.5000e-6} 0 {tslice+1.5010e-6} 0.4e-6 {tslice+1.5500e-6} 0.4e-6 {tslice+1.5510e-6} 0
-+ {tslice+1.6000e-6} 0 {tslice+1.6010e-6} 3e-6 {tslice+1.6500e-6} 3e-6 {tslice+1.6510e-6} 0
-+ {tslice+1.7000e-6} 0 {tslice+1.7010e-6} 6.2e-6 {tslice+1.7500e-6} 6.2e-6 {tslice+1.7510e-6} 0
-+ {tslice+1.8000e-6} 0 {tslice+1.8010e-6} 12e-6 {tslice+1.8500e-6} 12e-6 {tslice+1.8510e-6} 0
-+ {tslice+1.9000e-6} 0 {tslice+1.9010e-6} 30e-6 {tslice+1.9500e-6} 30e-6 {tslice+1.9510e-6} 0
-+ {tslice+2.0000e-6} 0 {tslice+2.0010e-6} 40e-6 {tslice+2.0500e-6} 40e-6 {tslice+2.0510e-6} 0
-+ {tslice+2.2000e-6} 0 {tslice+2.2010e-6} 64e-6 {tslice+2.2500e-6} 64e-6 {tslice+2.2510e-6} 0
-+ {tslice+2.3000e-6} 0 {tslice+2.3010e-6} 96e-6 {tslice+2.3500e-6} 96e-6 {tslice+2.3510e-6} 0
-+ {tslice+2.4000e-6} 0 {tslice+2.4010e-6} 120e-6 {tslice+2.4500e-6} 120e-6 {tslice+2.4510e-6} 0
-+ {tslice+2.5000e-6} 0 {tslice+2.5010e-6} 180e-6 {tslice+2.5500e-6} 180e-6 {tslice+2.5510e-6} 0)
++ {tslice+4.3000e-6} 0 {tslice+4.3010e-6} 0.4e-6 {tslice+4.3500e-6} 0.4e-6 {tslice+4.3510e-6} 0
++ {tslice+4.4000e-6} 0 {tslice+4.4010e-6} 3e-6 {tslice+4.4500e-6} 3e-6 {tslice+4.4510e-6} 0
++ {tslice+4.5000e-6} 0 {tslice+4.5010e-6} 6.2e-6 {tslice+4.5500e-6} 6.2e-6 {tslice+4.5510e-6} 0
++ {tslice+4.6000e-6} 0 {tslice+4.6010e-6} 12e-6 {tslice+4.6500e-6} 12e-6 {tslice+4.6510e-6} 0
++ {tslice+4.7000e-6} 0 {tslice+4.7010e-6} 30e-6 {tslice+4.7500e-6} 30e-6 {tslice+4.7510e-6} 0
++ {tslice+4.8000e-6} 0 {tslice+4.8010e-6} 40e-6 {tslice+4.8500e-6} 40e-6 {tslice+4.8510e-6} 0
++ {tslice+5.0000e-6} 0 {tslice+5.0010e-6} 64e-6 {tslice+5.0500e-6} 64e-6 {tslice+5.0510e-6} 0
++ {tslice+5.1000e-6} 0 {tslice+5.1010e-6} 96e-6 {tslice+5.1500e-6} 96e-6 {tslice+5.1510e-6} 0
++ {tslice+5.2000e-6} 0 {tslice+5.2010e-6} 120e-6 {tslice+5.2500e-6} 120e-6 {tslice+5.2510e-6} 0
++ {tslice+5.3000e-6} 0 {tslice+5.3010e-6} 180e-6 {tslice+5.3500e-6} 180e-6 {tslice+5.3510e-6} 0)
 cline line 0 10p
 rline line in 50
 
@@ -50,7 +51,7 @@ set wr_vecnames
 save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
 + v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
 option reltol=1e-3 klu
-tran 0.2n 3.1u 0 1n
+tran 0.2n 5.9u 0 1n
 wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
 + v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)
 + v(xdut.cap03) i(vdd)

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 PERIOD = 100e-9
-FIRST_EDGE = 1.1e-6
+# first edge of the main sequence, after the counted start-up
+FIRST_EDGE = 3.9e-6
 SAMPLE_DELAY = 50e-9
 PIPELINE = 3
 

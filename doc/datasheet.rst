@@ -123,11 +123,28 @@ Ports
      - result of the slice that integrated three periods earlier
    * - valid
      - output
-     - low for the first three results after reset
+     - high from the 32nd rising edge after reset on
 
-While rst_n is low every capacitor is held at vdd and CapID 0's INT switch
-carries the splitter current into its reset device. The first slice integrates
-from the first rising edge after release.
+While rst_n is low every capacitor is held at vdd and CapID 3's INT switch
+carries the splitter current into its reset device. At the first rising edge
+after release CapID 0 takes over at an ordinary INT crossover, so the first
+slice starts like every later one.
+
+Start-up
+--------
+
+The switched-capacitor reference runs from the clock, and it settles within
+6 us of the supply ramp once the clock runs (startup bench, 2 % of the final
+bias). valid stays low for a counted start-up of 32 periods after rst_n is
+released, and the results before it are to be discarded. The channel needs:
+
+- clk running at 10 MHz from the moment vdd is within 1.71 to 1.89 V;
+- rst_n low for at least 3 us after that, so that valid rises at least
+  6.2 us after the supply ramp, when the pedestal has settled.
+
+A reset later in operation needs only one clock period of rst_n low, because
+the reference keeps running through it. valid then rises again 32 periods
+after release.
 
 Timing
 ------
@@ -139,7 +156,8 @@ Timing
      - Event
    * - rising edge
      - the logic advances the CapID one-hots and registers the range select
-       and the result; the INT switches cross over 2 to 3 ns later
+       and the result, every switch line straight from a flop; the INT
+       switches cross over 2 to 3 ns later
    * - 0 to 50 ns
      - sensing switches closed, comparators in reset
    * - falling edge
@@ -174,8 +192,8 @@ Blocks
      - switched-capacitor reference, 5-bit input sink, bias sinks
    * - channel logic
      - rtl/channel_logic.sv
-     - CapID counter, phase one-hots, priority encoder, ones counter, output
-       registers
+     - phase rings, CapID counter, start-up count, priority encoder, ones
+       counter, output registers
    * - channel
      - blocks/channel.sp
      - the top level, with the logic in ngspice's d_cosim

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module channel_logic (
+module channel_logic #(
+    parameter int STARTUP_PERIODS = 32
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [4:0]  above,
@@ -17,8 +19,7 @@ module channel_logic (
 );
 
     logic [1:0] integrating;
-    logic [1:0] results;
-    logic       started;
+    logic [5:0] startup;
     logic [2:0] range_held;
     logic       overflow_held;
 
@@ -44,12 +45,39 @@ module channel_logic (
             ones = ones + {4'd0, therm[k]};
     end
 
-    assign started = results != 2'd0;
-
+    // phase rings
+    // Every switch line is a flop output, so no decode can glitch a reset pfet or an INT
+    // switch. In reset capacitor 3 holds the input and every capacitor is reset, so the
+    // first slice (capacitor 0) opens at an ordinary INT crossover.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrating   <= 2'd0;
-            results       <= 2'd0;
+            integrate    <= 4'b1000;
+            reset_cap    <= 4'b1111;
+            compare      <= 4'b0000;
+            digitize     <= 4'b0000;
+            range_select <= 5'b00001;
+        end else begin
+            integrate    <= {integrate[2:0], integrate[3]};
+            reset_cap    <= {integrate[1:0], integrate[3:2]};
+            compare      <= integrate;
+            digitize     <= compare;
+            range_select <= 5'b00001 << range_found;
+        end
+    end
+
+    // counted start-up
+    // valid stays low for STARTUP_PERIODS after reset, while the reference settles
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            startup <= '0;
+        else if (startup != 6'(STARTUP_PERIODS - 1))
+            startup <= startup + 6'd1;
+    end
+
+    // results
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrating   <= 2'd3;
             range_held    <= 3'd0;
             overflow_held <= 1'b0;
             capid         <= 2'd0;
@@ -57,28 +85,15 @@ module channel_logic (
             mantissa      <= 4'd0;
             valid         <= 1'b0;
         end else begin
-            if (started)
-                integrating <= integrating + 2'd1;
-            if (results != 2'd3)
-                results <= results + 2'd1;
-            valid <= results == 2'd3;
-
+            integrating   <= integrating + 2'd1;
             range_held    <= range_found;
             overflow_held <= overflow_found;
 
             capid    <= integrating - 2'd2;
             exponent <= range_held;
             mantissa <= overflow_held ? 4'd15 : ones[3:0];
+            valid    <= startup == 6'(STARTUP_PERIODS - 1);
         end
-    end
-
-    // phase one-hots
-    always_comb begin
-        integrate    = 4'b0001 << integrating;
-        compare      = started ? 4'b0001 << (integrating - 2'd1) : 4'b0000;
-        digitize     = started ? 4'b0001 << (integrating - 2'd2) : 4'b0000;
-        reset_cap    = started ? 4'b0001 << (integrating + 2'd1) : 4'b1111;
-        range_select = 5'b00001 << range_held;
     end
 
 endmodule

@@ -99,7 +99,7 @@ class Figures(unittest.TestCase):
 
 def write_waves(path, levels, current=-100e-6, drops=(0.30, 0.31, 0.305, 0.30)):
     """A run whose outputs hold one word for every slice."""
-    time = np.linspace(0, 3.1e-6, 3101)
+    time = np.linspace(0, 5.9e-6, 5901)
     columns = ["time"] + post.OUTPUTS + ["cap00", "cap01", "cap02", "cap03", "i(vdd)"]
     table = np.zeros((time.size, len(columns)))
     table[:, 0] = time

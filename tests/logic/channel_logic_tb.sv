@@ -101,7 +101,7 @@ module channel_logic_tb;
                 expect_equal("digitize", digitize, 1 << ((slice_number - 2) % 4));
                 expect_equal("range_select", range_select, 1 << (range > 4 ? 4 : range));
             end
-            expect_equal("valid", valid, slice_number >= 3);
+            expect_equal("valid", valid, slice_number >= dut.STARTUP_PERIODS - 1);
             if (slice_number >= 3) begin
                 int source;
                 source = slice_number - 3;
@@ -117,7 +117,7 @@ module channel_logic_tb;
         rst_n = 1'b0;
         #1;
         check_known("in reset");
-        if (integrate !== 4'b0001 || reset_cap !== 4'b1111 || compare !== 4'b0000 || digitize !== 4'b0000 || valid !== 1'b0)
+        if (integrate !== 4'b1000 || reset_cap !== 4'b1111 || compare !== 4'b0000 || digitize !== 4'b0000 || valid !== 1'b0)
             failures++;
         #1000;
         check_known("in reset");
