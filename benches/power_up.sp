@@ -44,7 +44,8 @@ echo "valid_after_ramp_us = $&valid_after_ramp_us"
 * result and 1.6 us later
 meas tran held_first find v(xdut.cap00) at=7.0445u
 meas tran held_late find v(xdut.cap00) at=8.6445u
-let drift_lsb = (held_late - held_first) / ({vdd} / 6 / 16)
+meas tran supply find v(vdd) at=8.6445u
+let drift_lsb = (held_first - held_late) / (supply / 6 / 16)
 echo "pedestal_drift_lsb = $&drift_lsb"
 .endc
 .end
