@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before design work by reviewers who saw only the
 specification and the plan. Each row below is a failing case that they showed,
 with the change that the plan took and the run that covers it. Rows R1 to R10
-come from the first review and rows S1 and S2 from a second reading of the plan.
+come from the first review, rows S1 and S2 from a second reading of the plan,
+and rows C1 to C9 from a review of the first whole channel, which read the
+netlists, the CI waveforms and longer runs of the channel deck.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +89,8 @@ come from the first review and rows S1 and S2 from a second reading of the plan.
      - medium
      - While rst_n is low every reset switch is on and CapID 0's INT switch
        feeds its reset pfet. The first integration starts at the first edge
-       after release and `valid` stays low for three results.
+       after release and `valid` stays low for three results. Superseded by C4
+       and C8.
      - channel bench, which holds rst_n for 1 us after the supply ramp
    * - R10
      - A DNL ramp fine enough for 0.1 LSB takes about 45 CPU minutes a sample.
@@ -115,3 +118,39 @@ come from the first review and rows S1 and S2 from a second reading of the plan.
      - the linearity deck run once outside CI with tt devices, low MIM, high
        resistors, 1.71 V and 25 C: range 4 holds 0.443 V at 9.04 pC against
        a 0.570 V window top; a recorded sweep is pending
+   * - C4
+     - The first slice after reset starts when the reset pfets release, with
+       its INT switch already on, and held 287 mV against 266 to 269 mV for
+       the next three, so capid_pedestal read 1.12 LSB from that slice alone.
+       The benches also started the reference from .ic and gave it 1 us, and
+       range 0's pedestal rose from 269 to 276 mV over the next 3.5 us.
+     - medium
+     - In reset CapID 3 holds the input, so CapID 0 opens at an ordinary INT
+       crossover. valid waits for the counted start-up of C8, and the channel
+       bench reads its sequence 3.9 us after the reference's start, in steady
+       state.
+     - channel bench at tt (`signoff sim signoff/lipsplitcolumn.toml channel
+       --corner tt`, schematic): capid_spread_lsb 0.0045
+   * - C7
+     - integrate and reset_cap were decoded from the two-bit count, and at the
+       1 to 2 and 3 to 0 steps the decode could pulse reset_cap of a
+       capacitor still to be compared or digitized. A 50 ps runt removes about
+       5 fC (0.45 LSB). d_cosim has no delays, so no run could show it.
+     - high
+     - Every switch line (integrate, reset_cap, compare, digitize,
+       range_select) is a flop output in rings of one-hot registers. The flow
+       script counts the switch lines of the routed netlist that are not
+       driven straight from a flop through buffers or inverters.
+     - row switch_drivers (flow.decoded_switch_lines, 0 on the routed netlist
+       of `bash flow/run`); logic testbench
+   * - C8
+     - valid rose three results after reset, but the reference needs 4 to
+       6 us from a supply ramp, so about 40 results at power-up were flagged
+       valid while the pedestal still moved.
+     - medium
+     - valid stays low for a counted start-up of 32 periods after reset, and
+       the datasheet asks for clk from the supply ramp and rst_n low for
+       3 us after it.
+     - `make power-up` (benches/power_up.sp at tt, schematic): valid rises
+       6.20 us after the ramp, and range 0's pedestal then moves by
+       0.023 LSB over 1.6 us; logic testbench
