@@ -5,13 +5,23 @@ CORNER ?= tt
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all channel plots range-trip logic-bench unit test pending clean
+.PHONY: all layout layout-plot channel plots range-trip logic-bench unit test pending clean
 
-all: $(COSIM)
+all: $(COSIM) layout
 
 $(COSIM): rtl/channel_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ rtl/channel_cosim.sv $(RTL)
+
+# drawn core
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/core.log 2>&1 </dev/null
+	@grep "^core area" build/layout/core.log
+
+# core layout picture, with KLayout's Python module
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 # main sequence at one corner, slice by slice
 channel: all

@@ -1,5 +1,9 @@
 split ratio of the front end with a 1 pC pulse
 
+* bank and bias for a configuration that lists the core alone
+.include ../blocks/integrator_bank.sp
+.include ../blocks/trim_dac.sp
+
 .param vdd=1.8
 
 * supply

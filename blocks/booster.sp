@@ -20,7 +20,4 @@ xdiode1 vg vg in vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 
 xpcas vcas ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcasa vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ long so unit drains sit 0.25 v above in
 xcasb casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tracks the amplifier vgs
-
-* route loads
-cwire_vg vg vss 10f
 .ends
