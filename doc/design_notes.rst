@@ -201,3 +201,29 @@ Reference settling in the benches
    than any block bench. The benches start it near its settled state with .ic
    and give it 1 us (3 us in the carry bench) before the first slice. Its own
    start-up is the startup bench.
+
+Core layout
+-----------
+
+Range outputs loaded by their tracks
+   The first drawn array placed range 0 in all three live rows, with its track
+   beside the vcas track. Extraction gave out0 36 fF of wiring, 9 fF of it to
+   vcas, and the carry bench on the extracted core read 1.905 % at ff_hot
+   against 1.5 %. Range 0 now sits in the top and bottom rows only, and its
+   track runs between the out1 and out2 tracks, which swing with it. Out0
+   then carries 30 fF, mostly to out1 and out2, and carry reads 1.736 % at
+   ff_hot. This is still above the limit, because the schematic left only
+   about 2 fF of room on out0 at that corner.
+
+Abutted tap rings
+   The bias string was first abutted to the amplifier's tap ring. The two
+   generated rings place their contacts at different heights, so the shared
+   side broke the contact spacing rule. Devices of different heights are now
+   placed 0.6 um apart, and abut only inside the array, where every unit and
+   cascode is centred on its row.
+
+Gate contact shorted to a drain
+   Widening the bottom gate contact of the cascode bias pfet to the metal1
+   minimum area made it touch the drain strip that had been extended down to
+   its via, and LVS found ib_core joined to vcas. The drain now takes its via
+   on its own strip.
