@@ -227,3 +227,11 @@ Gate contact shorted to a drain
    minimum area made it touch the drain strip that had been extended down to
    its via, and LVS found ib_core joined to vcas. The drain now takes its via
    on its own strip.
+
+Circuit fault behind the layout key
+   Once the channel configuration simulates the extracted core, the planted
+   short unit in blocks/splitter.sp no longer moves the split figure (2.624 %
+   at tt with and without it), because the drawn unit is unchanged. The same
+   patch is caught by lvs in the core configuration. A slip in the drawn array
+   (one range 0 drain on out1) reads 31.43 % at tt in the channel
+   configuration.

@@ -80,6 +80,8 @@ foreach net {out1 out0 out2 out3 out4 vcas vg in vss} {
 }
 
 # units and cascodes
+# Offsets from a slot's corner, and the strip and contact offsets used below,
+# are those of the generated unit (w 6 l 4.5) and cascode (w 4 l 0.5).
 set unit_count 0
 set diode_count 0
 for {set j 0} {$j < $rows} {incr j} {
@@ -178,7 +180,6 @@ set amp_cy 10.785
 place xamp sky130_fd_pr__nfet_01v8_lvt $amp_x 0 w 20 l 0.2 nf 36
 
 # amplifier strips: even ones are sources, odd ones drains
-set strips {}
 for {set k 0} {$k <= 36} {incr k} {
     set x [expr {$amp_cx - 8.82 + 0.49 * $k}]
     if {$k % 2 == 0} {
@@ -263,7 +264,6 @@ set vcas_y 31.6
 set pcas_drain [expr {$pcas_cx + 0.245}]
 via1 $pcas_drain $vdd_y
 rect metal2 [expr {$pcas_drain - 0.15}] [expr {$vcas_y - 0.15}] [expr {$pcas_drain + 0.15}] [expr {$vdd_y + 0.13}]
-via2 $bus(vcas) $vcas_y
 
 # cascode bias string above the amplifier, casmid in the middle
 set bias_y 25.285
@@ -282,6 +282,7 @@ set casa_drain [expr {$casa_cx + 4.145}]
 via1 $casa_drain $bias_y
 rect metal2 [expr {$casa_drain - 0.15}] $bias_y [expr {$casa_drain + 0.15}] [expr {$vcas_y + 0.15}]
 hwire metal2 $vcas_y [expr {$bus(vcas) - 0.19}] [expr {$casa_drain + 0.15}]
+via2 $bus(vcas) $vcas_y
 
 # casb source down to the amplifier sources
 set casb_source [expr {$casb_cx - 0.395}]
