@@ -11,9 +11,14 @@ loop gain and phase margin of the reference, booster and flash buffer loops
 
 vsupply vdd 0 {vdd}
 
+* the drawn core is extracted flat, so the booster loops below open the
+* schematics of its splitter and booster
+.include ../blocks/splitter.sp
+.include ../blocks/booster.sp
+
 * whole blocks
-* the loops below open subcircuits of core, flash and trim_dac, whose netlists
-* come only with an instance of each block. the flash also gives the window-top
+* the loops below open subcircuits of flash and trim_dac, whose netlists come
+* only with an instance of each block. the flash also gives the window-top
 * tap. trim_dac and core take no part in any loop.
 xflash held held held held held held held held held held held held held held held held held held held held
 + 0 0 0 0 0 0 0 0 0 0
