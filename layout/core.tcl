@@ -44,10 +44,10 @@ proc pin {name layer x0 y0 x1 y1 index} {
 }
 
 # array plan
-# Rows from the top, columns from the left, inside one ring of dummies. Every
+# rows from the top, columns from the left, inside one ring of dummies. every
 # position has its point mirror through the centre in the same group, so each
-# range, and the gain diodes (g), share the array centroid. Ranges 3 and 4 sit
-# on either side of the centre. Range 0 is kept out of the middle row, so that
+# range, and the gain diodes (g), share the array centroid. ranges 3 and 4 sit
+# on either side of the centre. range 0 is kept out of the middle row, so that
 # its output runs in two rows only.
 set plan {
     {0 0 1 2 0 0}
@@ -60,7 +60,7 @@ set columns 8
 set rows 5
 
 # track heights above the row centre
-# The out0 track lies between out1 and out2, which swing with it, because every
+# the out0 track lies between out1 and out2, which swing with it, because every
 # femtofarad on out0 to a quiet net adds to the carry into the next slice.
 set track(vg) 3.275
 set track(in) 2.45
@@ -80,7 +80,7 @@ foreach net {out1 out0 out2 out3 out4 vcas vg in vss} {
 }
 
 # units and cascodes
-# Offsets from a slot's corner, and the strip and contact offsets used below,
+# offsets from a slot's corner, and the strip and contact offsets used below,
 # are those of the generated unit (w 6 l 4.5) and cascode (w 4 l 0.5).
 set unit_count 0
 set diode_count 0
@@ -119,7 +119,7 @@ for {set j 0} {$j < $rows} {incr j} {
 }
 
 # dummy metal
-# Every terminal of a dummy is shorted to its tap ring, which is vss.
+# every terminal of a dummy is shorted to its tap ring, which is vss.
 foreach key [array names cell] {
     lassign $cell($key) role cx cy kx
     if {$role eq "dummy"} {
