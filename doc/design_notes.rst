@@ -211,9 +211,10 @@ Range outputs loaded by their tracks
    vcas, and the carry bench on the extracted core read 1.905 % at ff_hot
    against 1.5 %. Range 0 now sits in the top and bottom rows only, and its
    track runs between the out1 and out2 tracks, which swing with it. Out0
-   then carries 30 fF, mostly to out1 and out2, and carry reads 1.736 % at
-   ff_hot. This is still above the limit, because the schematic left only
-   about 2 fF of room on out0 at that corner.
+   then carries 30 fF, mostly to out1 and out2, and carry reads 0.93, 0.91
+   and 1.736 % at tt, ss_cold and ff_hot. The schematic core reads 1.457 % at
+   ff_hot, so the limit left only about 2 fF of room on out0 at that corner,
+   and carry at ff_hot stays open.
 
 Abutted tap rings
    The bias string was first abutted to the amplifier's tap ring. The two
