@@ -1,117 +1,28 @@
 carry of a 2 pC pulse into the next slice
 
 .param vdd=1.8
-
-* supply
-vsupply vdd 0 {vdd}
-vground vss 0 0
+.include $ROOT/benches/front_end.inc
 
 * detector line
-iin line vss pwl(3000n 0 3302.5n 0 3303.5n 40u 3352.5n 40u
-+ 3353.5n 0)
+* The reference starts from .ic near its settled state and needs up to 4 us to settle
+* at ss_cold, so slice 0 starts at 4.8 us, on CapID 0, and so does the record.
+* 0.1 and 0.2 pC set range 0's gain, then 2 pC carries into slice 11 on CapID 3
+iin line vss pwl(0 0
++ 5202.5n 0 5203.5n 2u 5252.5n 2u 5253.5n 0
++ 5502.5n 0 5503.5n 4u 5552.5n 4u 5553.5n 0
++ 5802.5n 0 5803.5n 40u 5852.5n 40u 5853.5n 0)
 cline line vss 10p
 rline line in 50
 
-* bias: trim_dac at code 16 with a 30 uA res_high_po divider for its window-top tap
-xladder_top vdd vtop vss sky130_fd_pr__res_high_po w=1.41 l=88
-xladder_bottom vtop vss vss sky130_fd_pr__res_high_po w=1.41 l=176
-vclock clock vss pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
-rclock clock clk 50
-vtrim_high trim_high vss {vdd}
-vtrim_low trim_low vss 0
-xbias clk trim_low trim_low trim_low trim_low trim_high vtop in ib_core ib_bank ib_range ib_flash vdd vss trim_dac
-
-* the comparator and flash bias sinks end in diodes like those of their blocks
-xload_range ib_range ib_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_flash ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* the reference starts near its settled state and gets 3 us to settle before the
-* first slice, so every stimulus below starts 3 us late; carry is a small difference
-* of two pedestals, which any drift of the bias would move
-.ic v(xbias.held)={vdd*2/3} v(xbias.xloop.amp)={vdd*2/3+0.06}
-+ v(xbias.xloop.gate)=0.52 v(xbias.diode)=0.54 v(xbias.mirror)=0.54
-
-* front end
-* Every range output passes through a probe, because range 0 overloads at 1 pC and the
-* split is then taken from the charge out of each range output, not from a held drop.
-xcore in core0 core1 core2 core3 core4 ib_core vdd vss core
-vprobe0 core0 out0 0
-vprobe1 core1 out1 0
-vprobe2 core2 out2 0
-vprobe3 core3 out3 0
-vprobe4 core4 out4 0
-xbank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
-+ int0 int1 int2 int3 rst0 rst1 rst2 rst3 ib_bank vdd vss integrator_bank
-
-* sensing loads, 25 fF for the range comparator path and 25 fF for the flash path
-crange00 cap00 vss 25f
-cflash00 cap00 vss 25f
-crange01 cap01 vss 25f
-cflash01 cap01 vss 25f
-crange02 cap02 vss 25f
-cflash02 cap02 vss 25f
-crange03 cap03 vss 25f
-cflash03 cap03 vss 25f
-crange10 cap10 vss 25f
-cflash10 cap10 vss 25f
-crange11 cap11 vss 25f
-cflash11 cap11 vss 25f
-crange12 cap12 vss 25f
-cflash12 cap12 vss 25f
-crange13 cap13 vss 25f
-cflash13 cap13 vss 25f
-crange20 cap20 vss 25f
-cflash20 cap20 vss 25f
-crange21 cap21 vss 25f
-cflash21 cap21 vss 25f
-crange22 cap22 vss 25f
-cflash22 cap22 vss 25f
-crange23 cap23 vss 25f
-cflash23 cap23 vss 25f
-crange30 cap30 vss 25f
-cflash30 cap30 vss 25f
-crange31 cap31 vss 25f
-cflash31 cap31 vss 25f
-crange32 cap32 vss 25f
-cflash32 cap32 vss 25f
-crange33 cap33 vss 25f
-cflash33 cap33 vss 25f
-crange40 cap40 vss 25f
-cflash40 cap40 vss 25f
-crange41 cap41 vss 25f
-cflash41 cap41 vss 25f
-crange42 cap42 vss 25f
-cflash42 cap42 vss 25f
-crange43 cap43 vss 25f
-cflash43 cap43 vss 25f
-
-* control from the channel logic
-vint0 int0_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3402n 0 3403n {vdd} 3502n {vdd} 3503n 0)
-rint0 int0_src int0 200
-vrst0 rst0_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3302n 0 3303n {vdd} 3402n {vdd} 3403n 0)
-rrst0 rst0_src rst0 200
-vint1 int1_src vss pwl(3000n 0 3102n 0 3103n {vdd} 3202n {vdd} 3203n 0 3502n 0 3503n {vdd} 3602n {vdd} 3603n 0)
-rint1 int1_src int1 200
-vrst1 rst1_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3402n 0 3403n {vdd} 3502n {vdd} 3503n 0)
-rrst1 rst1_src rst1 200
-vint2 int2_src vss pwl(3000n 0 3202n 0 3203n {vdd} 3302n {vdd} 3303n 0 3602n 0 3603n {vdd})
-rint2 int2_src int2 200
-vrst2 rst2_src vss pwl(3000n {vdd} 3202n {vdd} 3203n 0 3502n 0 3503n {vdd} 3602n {vdd} 3603n 0)
-rrst2 rst2_src rst2 200
-vint3 int3_src vss pwl(3000n 0 3302n 0 3303n {vdd} 3402n {vdd} 3403n 0)
-rint3 int3_src int3 200
-vrst3 rst3_src vss pwl(3000n {vdd} 3102n {vdd} 3103n 0 3202n 0 3203n {vdd} 3302n {vdd} 3303n 0 3602n 0 3603n {vdd})
-rrst3 rst3_src rst3 200
-
 .control
 set num_threads=1
-save v(vdd) v(cap00) v(cap02) v(out0)
-tran 0.1n 3600n
-linearize v(vdd) v(cap00) v(cap02) v(out0)
-let time = time - 3u
+save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
+tran 0.1n 6700n 0 2n
+linearize v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
+let time = time - 4.8u
 set wr_singlescale
 set wr_vecnames
-wrdata carry.txt v(vdd) v(cap00) v(cap02) v(out0)
+wrdata carry.txt v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
 .endc
 
 .end

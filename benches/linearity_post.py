@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 PERIOD = 100e-9
-SAMPLE_OFFSET = 190e-9
+# the flash fires 50 ns into the digitize period, two periods after the slice starts
+SAMPLE_OFFSET = 249e-9
 # input span of each range at tt; range 4 stops near 9 pC, the largest charge specified
 SPANS = [(0, 0.405e-12), (0.405e-12, 1.215e-12), (1.215e-12, 2.835e-12), (2.835e-12, 6.075e-12), (6.075e-12, 9.2e-12)]
 FRACTIONS = [0.05, 0.275, 0.5, 0.725, 0.95]

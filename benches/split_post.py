@@ -5,7 +5,8 @@ import numpy as np
 
 PERIOD = 100e-9
 WINDOW_START = 2e-9
-EMPTY_SLICE = 1
+# empty slices on either side of the pulse, so that a linear drift of the bias cancels
+EMPTY_SLICES = (0, 4)
 PULSE_SLICE = 2
 CAPACITANCE = [0.60e-12, 0.60e-12, 0.60e-12, 0.60e-12, 1.20e-12]
 
@@ -46,7 +47,8 @@ def main():
         sys.exit("SIGNOFF_DIR is not set")
     time, current = load(os.path.join(folder, "split.txt"))
     # the probes measure current from the core into the bank, which is negative
-    signal = slice_charge(time, current, EMPTY_SLICE) - slice_charge(time, current, PULSE_SLICE)
+    empty = np.mean([slice_charge(time, current, s) for s in EMPTY_SLICES], axis=0)
+    signal = empty - slice_charge(time, current, PULSE_SLICE)
     errors = split_errors(signal)
     for k, error in enumerate(errors):
         print(f"error_pct_{k}{k + 1} = {error:.4g}")

@@ -11,20 +11,30 @@ import carry_post  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+PEDESTALS = [0.26, 0.27, 0.265, 0.275]
+GAIN = 0.75e12
 
 
-def record(reference_drop, carry_drop, out0_low=0.9, out0_high=1.1):
-    time = np.arange(0, 600e-9, 0.5e-9)
-    vdd = np.full_like(time, 1.8)
-    cap00 = np.where(time > 500e-9, 1.8 - carry_drop, 1.8)
-    cap02 = np.where(time > 300e-9, 1.8 - reference_drop, 1.8)
-    out0 = np.where(time < 402e-9, out0_low, out0_high)
-    return np.column_stack([time, vdd, cap00, cap02, out0])
+def record(carry, out0_step=0.2, drift=0.0):
+    """Held drops on range 0: CapID pedestal, gain times each pulse, and gain times carry in slice 11."""
+    charge = dict(carry_post.GAIN_PULSES)
+    charge[carry_post.PULSE_SLICE] = carry_post.PULSE_CHARGE
+    slices = 16
+    time = np.arange(0, (slices + 3) * 100e-9, 1e-9)
+    columns = np.full((len(time), 4), 1.8)
+    for s in range(slices):
+        drop = PEDESTALS[s % 4] + drift * s + GAIN * charge.get(s, 0.0)
+        if s == carry_post.PULSE_SLICE + 1:
+            drop += GAIN * carry
+        held = (time > (s + 1) * 100e-9 + 5e-9) & (time < (s + 3) * 100e-9 + 5e-9)
+        columns[held, s % 4] = 1.8 - drop
+    out0 = np.where(time < 1102e-9, 1.1 - out0_step, 1.1)
+    return np.column_stack([time, np.full_like(time, 1.8), columns, out0])
 
 
 def write(path, data):
     with open(path, "w") as handle:
-        handle.write("time v(vdd) v(cap00) v(cap02) v(out0)\n")
+        handle.write("time v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)\n")
         np.savetxt(handle, data)
 
 
@@ -36,26 +46,32 @@ def run_post(folder):
 
 class CarryFigures(unittest.TestCase):
     def test_known_carry(self):
-        # 10 mV on range 0 is 13.5 fC at the input, 0.675 % of 2 pC
-        figures = carry_post.carry_figures(record(0.3, 0.31))
-        self.assertAlmostEqual(figures["carry_pct"], 0.675, places=6)
-        self.assertAlmostEqual(figures["reference_drop_v"], 0.3, places=9)
+        # 13.5 fC is 0.675 % of 2 pC; on range 0 it is 6 fC, which a 0.2 V step charges to 30 fF
+        figures = carry_post.carry_figures(record(13.5e-15))
+        self.assertAlmostEqual(figures["carry_pct"], 0.675, places=4)
+        self.assertAlmostEqual(figures["gain_v_per_pc"], 0.75, places=6)
+        self.assertAlmostEqual(figures["reference_drop_v"], 0.275, places=9)
         self.assertAlmostEqual(figures["out0_step_v"], 0.2, places=9)
-        self.assertAlmostEqual(figures["out0_parasitic_ff"], 30.0, places=4)
+        self.assertAlmostEqual(figures["out0_parasitic_ff"], 30.0, places=3)
 
-    def test_sign(self):
-        figures = carry_post.carry_figures(record(0.31, 0.3))
-        self.assertAlmostEqual(figures["carry_pct"], -0.675, places=6)
+    def test_negative_carry(self):
+        figures = carry_post.carry_figures(record(-13.5e-15))
+        self.assertAlmostEqual(figures["carry_pct"], 0.675, places=4)
+        self.assertAlmostEqual(figures["carry_fc"], -13.5, places=3)
+
+    def test_drift_cancels(self):
+        figures = carry_post.carry_figures(record(13.5e-15, drift=0.002))
+        self.assertAlmostEqual(figures["carry_pct"], 0.675, places=3)
 
     def test_short_record_fails(self):
         with self.assertRaises(ValueError):
-            carry_post.carry_figures(record(0.3, 0.31)[:1000])
+            carry_post.carry_figures(record(13.5e-15)[:1000])
 
 
 class CarryRecord(unittest.TestCase):
     def test_end_to_end(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(os.path.join(folder, "carry.txt"), record(0.3, 0.32))
+            write(os.path.join(folder, "carry.txt"), record(27e-15))
             result = run_post(folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())

@@ -13,12 +13,12 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def write_record(path, signal, baseline=1e-6):
-    """Probe currents: a constant baseline, and in slice 2 a 50 ns step of signal[k]."""
-    time = np.arange(0, 305e-9, 0.5e-9)
+def write_record(path, signal, baseline=1e-6, drift=0.0):
+    """Probe currents: a baseline that drifts by drift per second, and in slice 2 a 50 ns step of signal[k]."""
+    time = np.arange(0, 505e-9, 0.5e-9)
     columns = []
     for k in range(5):
-        current = np.full_like(time, baseline)
+        current = baseline + drift * time
         active = (time >= 203e-9) & (time < 253e-9)
         current[active] += signal[k] / 50e-9
         columns.append(-current)
@@ -70,6 +70,16 @@ class SplitRecord(unittest.TestCase):
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(figures["error_pct"]), 25, delta=0.2)
             self.assertAlmostEqual(float(figures["charge_pc"]), 0.9875, delta=0.01)
+
+    def test_linear_drift_cancels(self):
+        # the baseline rises by 10 % a slice, which an empty slice on one side only would read as signal
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(os.path.join(folder, "split.txt"), [0.5e-12, 0.25e-12, 0.125e-12, 0.0625e-12, 0.0625e-12],
+                         drift=1e-6 * 0.1 / 100e-9)
+            result = run_post(folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["error_pct"]), 0, delta=0.05)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
