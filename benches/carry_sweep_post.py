@@ -33,9 +33,9 @@ def pulse_slices():
 
 
 def empty_slices():
-    """Slices with no pulse in them or in the slice before, at the start and at the end."""
+    """Slices with no pulse in them or in the slice before: the first and last ones, and the third of each cycle."""
     last = pulse_slices()[-1] + CYCLE
-    return list(range(FIRST_PULSE)), list(range(last, last + TAIL))
+    return list(range(FIRST_PULSE)) + [s + 2 for s in pulse_slices()] + list(range(last, last + TAIL))
 
 
 def held_drop(data, slice_index):
@@ -46,45 +46,34 @@ def held_drop(data, slice_index):
     return float(np.interp(time, data[:, 0], data[:, 1]) - np.interp(time, data[:, 0], data[:, column]))
 
 
-def pedestal_model(data):
-    """Per CapID, a straight line in time through the mean pedestals of the first and last empty slices."""
-    first, last = empty_slices()
-    model = {}
-    drift = 0.0
-    for capid in range(4):
-        early = [s for s in first if s % 4 == capid]
-        late = [s for s in last if s % 4 == capid]
-        if not early or not late:
-            raise ValueError(f"no empty slice on CapID {capid}")
-        t0, t1 = np.mean(early), np.mean(late)
-        v0 = np.mean([held_drop(data, s) for s in early])
-        v1 = np.mean([held_drop(data, s) for s in late])
-        model[capid] = (t0, v0, t1, v1)
-        drift = max(drift, abs(v1 - v0))
-    return model, drift
-
-
-def pedestal(model, slice_index):
-    t0, v0, t1, v1 = model[slice_index % 4]
-    return v0 + (v1 - v0) * (slice_index - t0) / (t1 - t0)
+def pedestal(data, slice_index):
+    """Held drop of the slice's own CapID with no signal, interpolated between the nearest empty slices."""
+    same = [s for s in empty_slices() if s % 4 == slice_index % 4]
+    before = [s for s in same if s < slice_index]
+    after = [s for s in same if s > slice_index]
+    if not before or not after:
+        raise ValueError(f"no empty slice on CapID {slice_index % 4} around slice {slice_index}")
+    s0, s1 = before[-1], after[0]
+    v0, v1 = held_drop(data, s0), held_drop(data, s1)
+    return v0 + (v1 - v0) * (slice_index - s0) / (s1 - s0)
 
 
 def carry_figures(data):
-    model, drift = pedestal_model(data)
     pulses = pulse_slices()
+    empty = [held_drop(data, s) for s in empty_slices()]
 
     # range 0 gain from the smallest pulses, each against its own CapID's pedestal
-    signal = np.array([held_drop(data, s) - pedestal(model, s) for s in pulses[:GAIN_CHARGES]])
+    signal = np.array([held_drop(data, s) - pedestal(data, s) for s in pulses[:GAIN_CHARGES]])
     charges = np.array(CHARGES[:GAIN_CHARGES])
     gain = float(np.dot(signal, charges) / np.dot(charges, charges))
     if gain <= 0:
         raise ValueError("range 0 shows no gain")
 
-    figures = {"gain_v_per_pc": gain * 1e-12, "pedestal_drift_mv": drift * 1e3}
+    figures = {"gain_v_per_pc": gain * 1e-12, "pedestal_span_mv": (max(empty) - min(empty)) * 1e3}
     worst_ratio = -1.0
     worst_charge = 0.0
     for charge, start in zip(CHARGES, pulses):
-        carry = (held_drop(data, start + 1) - pedestal(model, start + 1)) / gain
+        carry = (held_drop(data, start + 1) - pedestal(data, start + 1)) / gain
         figures[f"carry_pct_q{charge * 1e15:.0f}"] = carry / charge * 100
         ratio = abs(carry) / max(FRACTION * charge, FLOOR)
         if ratio > worst_ratio:

@@ -201,3 +201,100 @@ Reference settling in the benches
    than any block bench. The benches start it near its settled state with .ic
    and give it 1 us (3 us in the carry bench) before the first slice. Its own
    start-up is the startup bench.
+
+Block benches
+-------------
+
+Block benches loaded by the sensing inputs
+   The split, linearity and carry benches first loaded every integrating node
+   with two grounded 25 fF capacitors and took the window-top tap from their
+   own 30 uA divider. They now share benches/front_end.inc, which loads each
+   node with the range comparator's input switch and the flash's first mux
+   level, both precharged from the flash ladder's own taps, the range preamps,
+   the second mux level and the flash buffer, and the channel's route loads.
+   The ladder's vtop also feeds the trim DAC, as in the channel. With these
+   loads the linearity bench reads 0.49 at tt (0.32 before) and the split
+   bench 1.27 % (1.23 % before).
+
+Block benches with the whole flash
+   A first carry sweep with the whole flash and range comparator blocks did
+   not finish within 30 minutes at tt (about 2.5 CPU minutes per microsecond).
+   The latches load only the preamp and buffer outputs, so the benches leave
+   them out, and the switch gates come from sources with the block timing.
+   The maximum time step was also 0.1 ns (the print step). With a 2 ns limit
+   the held drops move by under 10 uV, and a microsecond costs about 35 CPU
+   seconds.
+
+Reference not settled at the first slice
+   Started from the .ic values, the reference settles in about 2.5 us at
+   ff_hot but still drifts by about 1 mV of range 0's pedestal per 100 ns at
+   2.5 us at ss_cold, where its time constant is about 0.9 us. The carry,
+   carry sweep, straddle and linearity benches start their first slice at
+   4.8 us. The split bench starts at 1.6 us and takes the empty charge as the
+   mean of the slices on either side of the pulse, so that a linear drift
+   cancels. The carry and carry sweep benches take each pedestal on the
+   carry slice's own CapID, interpolated in time between the nearest empty
+   slices before and after. Range 0's pedestal still creeps by about 2 mV
+   over the sweep, and a 9 pC pulse moves it by up to 2.7 mV for the next
+   few slices, so the sweep interpolates between the empty slices within
+   it (one in every cycle) and not between its first and last slices.
+
+Carry bench
+   The carry bench read the carry slice on CapID 0 against a pedestal on
+   CapID 2 and converted with 0.60 pF at every corner. CapID pedestals differ
+   by up to a bin in the channel, and the MIM corner moves the capacitance by
+   12 %. The bench now reads both on CapID 3 and converts with range 0's gain,
+   measured in the same run with 0.1 and 0.2 pC pulses. It reads 0.65, 0.72
+   and 1.32 % at tt, ss_cold and ff_hot (schematic). The ff_hot figure is
+   short of the 1.2 % aimed at, for the reason in the next note.
+
+Carry against charge
+   The carry sweep bench drives aligned pulses from 50 fC to 9 pC, each
+   followed by its carry slice and one empty slice. Before any change the
+   worst carry over max(1.5 % of the charge, 7 fC) was 1.55 at tt (0.8 pC
+   leaves 2.33 %), 1.22 at ss_cold (1 pC, 1.83 %) and 3.16 at ff_hot (0.7 pC,
+   4.74 %). At rest out0 sits at vdd minus the INT switch's Vgs (1.14 V at tt,
+   1.275 V at ff_hot). Once range 0's drop passes about 0.55 V (0.6 V at
+   ff_hot, where the switch already leaves saturation at the window top) the
+   switch enters triode and out0 follows the capacitor down to the clamp
+   level (0.97 V at tt, 1.055 V at ff_hot). At the handover the next
+   capacitor pays back out0's parasitic times that step (0.17 V at tt,
+   0.22 V at ff_hot), about 65 fF seen from the next capacitor. Above about
+   2 pC a negative carry of about -0.4 % of the charge, which grows with the
+   charge, offsets part of it. The following attempts were made on range 0.
+
+   1. INT switches of range 0 narrowed from 4 to 1 um. out0 sits 50 to 65 mV
+      lower, so the switch stays saturated further into overload. After
+      1 pC at ff_hot the out0 step fell from 0.22 to 0.155 V, and the charge
+      that the next capacitor paid fell by 58 %, because the INT switches are
+      about 40 % of out0's capacitance.
+      The sweep read 0.54 at tt and 1.32 at ff_hot (0.7 pC, 1.99 %), and the
+      linearity bench 0.70 at ff_hot. But out0 now sits closer to the clamp,
+      which leaks 58 nA at rest at tt and 131 nA at ss_cold in place of 7 and
+      13 nA (DC operating point), and range 0's gain fell by 7.4 % at 50 fC
+      and 10.4 % at 0.3 pC at tt, with 9.5 mV less pedestal. Not kept.
+   2. Attempt 1 with range 0's clamp biased by its own replica with a wider
+      knee device, to bring the leakage back (DC operating points only). A
+      knee device of 1 um by 8 um gives 12.5, 64 and 1.9 nA at tt, ss_cold
+      and ff_hot, because the long knee device does not track the INT
+      switch, and it lowers the clamp by 113 mV at ff_hot, which makes the
+      overload step larger than before. Not simulated further.
+   3. A clamp on each capacitor, catching it before the INT switch leaves
+      saturation, with no step on out0 at all (voltage budget). The catch
+      must lie 0.15 to 0.25 V beyond the window top to leak under 20 nA into
+      held capacitors, and the switch must still be saturated there at rest,
+      which needs out0 0.3 to 0.4 V lower than now at ff_hot. The out0 clamp
+      cannot then both hold 0.7 V with 93 uA and leak little at rest with one
+      device. It needs an amplifier-driven clamp, or INT gates driven from a
+      regulated rail below vdd, both of which add a bias loop to the bank.
+      Not built.
+
+   The carry sweep row stays a stretch row, with the figures of the
+   unchanged bank above.
+
+Straddling pulse
+   A 2 pC pulse centred on the handover reads 0.50 and 1.48 pC in its two
+   slices on range 2 at tt. The input line and the booster delay the current
+   by about 12 ns, so the first slice gets less than half. Both together read
+   within 16 fC of 2 pC at tt, 23 fC at ss_cold and 6 fC at ff_hot, against
+   half a bin plus 1 % (71, 77 and 67 fC).

@@ -17,7 +17,7 @@ GAIN = 0.75e12
 
 def record(carries, drift=0.0):
     """Held drops on range 0: CapID pedestal, plus gain times the pulse charge, plus gain times carries[charge]."""
-    slices = post.empty_slices()[1][-1] + 1
+    slices = post.empty_slices()[-1] + 1
     time = np.arange(0, (slices + 3) * post.PERIOD, 1e-9)
     columns = np.full((len(time), 4), 1.8)
     charge_of = dict(zip(post.pulse_slices(), post.CHARGES))
@@ -78,7 +78,7 @@ class CarrySweep(unittest.TestCase):
     def test_linear_drift_cancels(self):
         figures = post.carry_figures(record({0.7e-12: 14e-15}, drift=0.01))
         self.assertAlmostEqual(figures["carry_ratio"], 14 / 10.5, places=3)
-        self.assertGreater(figures["pedestal_drift_mv"], 5)
+        self.assertGreater(figures["pedestal_span_mv"], 5)
 
     def test_short_record_fails(self):
         data = record({})
