@@ -246,7 +246,10 @@ Carry bench
    12 %. The bench now reads both on CapID 3 and converts with range 0's gain,
    measured in the same run with 0.1 and 0.2 pC pulses. It reads 0.65, 0.72
    and 1.32 % at tt, ss_cold and ff_hot (schematic). The ff_hot figure is
-   short of the 1.2 % aimed at, for the reason in the next note.
+   short of the 1.2 % aimed at, for the reason in the next note. With 15 fF
+   on out0 in place of the channel's 3 fF, as a routed output might have, it
+   reads 1.58 % at ff_hot, so the carry row holds there only if out0 stays
+   short.
 
 Carry against charge
    The carry sweep bench drives aligned pulses from 50 fC to 9 pC, each
@@ -267,27 +270,36 @@ Carry against charge
       lower, so the switch stays saturated further into overload. After
       1 pC at ff_hot the out0 step fell from 0.22 to 0.155 V, and the charge
       that the next capacitor paid fell by 58 %, because the INT switches are
-      about 40 % of out0's capacitance.
-      The sweep read 0.54 at tt and 1.32 at ff_hot (0.7 pC, 1.99 %), and the
-      linearity bench 0.70 at ff_hot. But out0 now sits closer to the clamp,
-      which leaks 58 nA at rest at tt and 131 nA at ss_cold in place of 7 and
-      13 nA (DC operating point), and range 0's gain fell by 7.4 % at 50 fC
-      and 10.4 % at 0.3 pC at tt, with 9.5 mV less pedestal. Not kept.
-   2. Attempt 1 with range 0's clamp biased by its own replica with a wider
-      knee device, to bring the leakage back (DC operating points only). A
-      knee device of 1 um by 8 um gives 12.5, 64 and 1.9 nA at tt, ss_cold
-      and ff_hot, because the long knee device does not track the INT
-      switch, and it lowers the clamp by 113 mV at ff_hot, which makes the
+      about 40 % of out0's capacitance. The sweep read 0.54 at tt and 1.32 at
+      ff_hot (0.7 pC, 1.99 %), and the linearity bench 0.70 at ff_hot. But
+      out0 now sits closer to the clamp, which leaks 58 nA at rest at tt and
+      131 nA at ss_cold in place of 7 and 13 nA (DC operating point), and
+      range 0's gain fell by 7.4 % at 50 fC and 10.4 % at 0.3 pC at tt, with
+      9.5 mV less pedestal. Not kept.
+   2. Attempt 1 with range 0's clamp narrowed from 8 to 2 um, so that its
+      gate-source voltage rises with the INT switch's and its leakage at rest
+      stays near the original. At ff_hot the sweep read 1.99 (0.8 pC,
+      2.98 %), range 0's gain was unchanged (0.779 V/pC) and 2 pC left
+      1.12 %. The linearity bench read 0.50 at ss_cold, where range 0's held
+      drop at the top of its range fell by 17 mV (about 3 % of gain). The
+      narrow clamp holds out0 lower at full scale, which the split,
+      channel and mismatch runs would have to clear, and the sweep still
+      misses at ff_hot. Not kept.
+   3. A separate clamp replica for range 0 with a wider knee device, to
+      bring back the clamp's leakage after attempt 1 (DC operating points
+      only). A knee device of 1 by 8 um gives 12.5, 64 and 1.9 nA at rest at
+      tt, ss_cold and ff_hot, because the long knee device does not track the
+      INT switch, and it lowers the clamp by 113 mV at ff_hot, which makes the
       overload step larger than before. Not simulated further.
-   3. A clamp on each capacitor, catching it before the INT switch leaves
-      saturation, with no step on out0 at all (voltage budget). The catch
-      must lie 0.15 to 0.25 V beyond the window top to leak under 20 nA into
-      held capacitors, and the switch must still be saturated there at rest,
-      which needs out0 0.3 to 0.4 V lower than now at ff_hot. The out0 clamp
-      cannot then both hold 0.7 V with 93 uA and leak little at rest with one
-      device. It needs an amplifier-driven clamp, or INT gates driven from a
-      regulated rail below vdd, both of which add a bias loop to the bank.
-      Not built.
+
+   A clamp on each capacitor, catching it before the INT switch leaves
+   saturation, would leave no step on out0 at all. The catch must lie 0.15 to
+   0.25 V beyond the window top to leak under 20 nA into held capacitors, and
+   the switch must still be saturated there at rest, which needs out0 0.3 to
+   0.4 V lower than now at ff_hot. The out0 clamp cannot then both hold 0.7 V
+   with 93 uA and leak little at rest with one device. This needs an
+   amplifier-driven clamp, or INT gates driven from a regulated rail below
+   vdd, and both add a bias loop to the bank. It is not built.
 
    The carry sweep row stays a stretch row, with the figures of the
    unchanged bank above.
