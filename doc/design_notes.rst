@@ -278,9 +278,9 @@ Carry against charge
       9.5 mV less pedestal. Not kept.
    2. Attempt 1 with range 0's clamp narrowed from 8 to 2 um, so that its
       gate-source voltage rises with the INT switch's and its leakage at rest
-      stays near the original. At ff_hot the sweep read 1.99 (0.8 pC,
-      2.98 %), range 0's gain was unchanged (0.779 V/pC) and 2 pC left
-      1.12 %. The linearity bench read 0.50 at ss_cold, where range 0's held
+      stays near the original. The sweep read 1.07 at tt (1 pC, 1.60 %) and
+      1.99 at ff_hot (0.8 pC, 2.98 %). Range 0's gain fell by 1 % at tt and
+      not at all at ff_hot, and 2 pC left 1.12 % at ff_hot. The linearity bench read 0.50 at ss_cold, where range 0's held
       drop at the top of its range fell by 17 mV (about 3 % of gain). The
       narrow clamp holds out0 lower at full scale, which the split,
       channel and mismatch runs would have to clear, and the sweep still
