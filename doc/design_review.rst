@@ -105,8 +105,8 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - high
      - The INT switches cross over: the next switch closes about 0.3 ns
        before the last one opens, so no slice current reaches a clamp.
-     - carry bench (the slice before a 2 pC pulse reads 0.2 fC more);
-       a pulse straddling a slice boundary is not yet in a bench (pending)
+     - carry bench (the slice before a 2 pC pulse reads 0.2 fC more) and
+       the straddle bench (project row straddle, at every corner)
    * - S2
      - The 8 % capacitor margin of R4 was checked only at 1.89 V. With MIM
        12 % low at 1.71 V range 4 spans 16 x 0.950 pF x 0.552 V = 8.4 pC, so
@@ -118,6 +118,37 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - the linearity deck run once outside CI with tt devices, low MIM, high
        resistors, 1.71 V and 25 C: range 4 holds 0.443 V at 9.04 pC against
        a 0.570 V window top; a recorded sweep is pending
+   * - C2
+     - The carry is largest where range 0 just overloads, not at 2 pC.
+       Aligned pulses of 0.5 to 1 pC left 1.8 to 5.3 % in the next slice,
+       because the INT switch leaves saturation once the drop passes about
+       0.55 V and out0, with about 65 fF on it, follows the capacitor down
+       to the clamp level.
+     - high
+     - Shown right by the carry sweep bench, whose project row (at most
+       1.5 % of the charge or 7 fC) is a stretch row until it is met. Three
+       attempts on range 0 are recorded in the design notes and none is
+       kept. The fix needs an amplifier-driven clamp or INT gates on a
+       regulated rail, and is open.
+     - carry_sweep at every corner (schematic bank, stretch)
+   * - C3
+     - The carry bench read the carry slice on CapID 0 against a pedestal on
+       CapID 2, converted with the nominal 0.60 pF and had no wire load on
+       out0.
+     - medium
+     - Both slices on CapID 3, charge converted with range 0's gain measured
+       in the same run, the channel's route loads, and the extracted core.
+     - carry at every corner
+   * - C5
+     - The split, linearity and carry benches loaded each integrating node
+       with two grounded 25 fF capacitors and took the window top from their
+       own divider.
+     - medium
+     - benches/front_end.inc loads each node with the range comparator input
+       switch and preamp, the flash mux levels and buffer, precharged from
+       the flash's own taps, and the channel's route loads. The latches are
+       left out.
+     - split, linearity, carry, carry_sweep and straddle
    * - C4
      - The first slice after reset starts when the reset pfets release, with
        its INT switch already on, and held 287 mV against 266 to 269 mV for
