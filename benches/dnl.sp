@@ -1,4 +1,4 @@
-flash dnl by threshold bisection, untrimmed
+flash dnl by threshold search, untrimmed
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -70,12 +70,46 @@ xcap43 cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 * bias sink until the trim dac takes over
 iflash ib_flash vss 10u
 
+* the trim dac's window-top copy, which precharges the sensing nodes, with its tail
+* biased from a plain current like the trim dac's sinks; an unpowered trim dac only
+* brings the copy's netlist
+xcopy vtop vpre vpre copy_bias vdd vss trim_window_copy
+icopy vdd copy_bias 10u
+xcopy_bias copy_bias copy_bias vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8
+xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim_dac
+
 xflash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
 + cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43 dig0 dig1 dig2 dig3 sel0 sel1 sel2 sel3 sel4 clk
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss flash
++ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss vpre flash
 
-* logic inputs and the taps' other users
+* starting guesses for the operating point, in the precharge with the latches
+* evaluating and every preamp pulled to its tap side, and for the unpowered trim dac;
+* without them a test spends 400 to 700 iterations in gmin stepping, more than its
+* transient
+.nodeset v(xflash.fire)={vdd} v(xflash.precharge_n)=0 v(xflash.sense)=0 v(xflash.sense_n)={vdd} v(xflash.xtiming.ck)=0 v(xflash.xtiming.clk_n)={vdd}
+.nodeset v(xflash.xtiming.dl1)={vdd} v(xflash.xtiming.dl2)=0 v(xflash.xtiming.dl3)={vdd} v(xflash.xtiming.dl4)=0 v(xflash.xtiming.dl5)={vdd} v(xflash.xtiming.dl6)=0
+.nodeset v(xflash.xtiming.dl7)={vdd} v(xflash.xtiming.dl8)=0 v(xflash.xtiming.fi1)={vdd} v(xflash.xtiming.fi2)=0 v(xflash.xtiming.pre)={vdd}
+.nodeset v(xflash.xc0.pp)={vdd} v(xflash.xc0.pn)={vdd-0.8} v(xflash.xc0.xpre.dn)={vdd-0.86} v(xflash.xc0.xpre.dp)={vdd-0.75} v(xflash.xc0.xpre.tail)={vdd*79/96-0.8}
+.nodeset v(xflash.xc1.pp)={vdd} v(xflash.xc1.pn)={vdd-0.8} v(xflash.xc1.xpre.dn)={vdd-0.86} v(xflash.xc1.xpre.dp)={vdd-0.75} v(xflash.xc1.xpre.tail)={vdd*78/96-0.8}
+.nodeset v(xflash.xc2.pp)={vdd} v(xflash.xc2.pn)={vdd-0.8} v(xflash.xc2.xpre.dn)={vdd-0.86} v(xflash.xc2.xpre.dp)={vdd-0.75} v(xflash.xc2.xpre.tail)={vdd*77/96-0.8}
+.nodeset v(xflash.xc3.pp)={vdd} v(xflash.xc3.pn)={vdd-0.8} v(xflash.xc3.xpre.dn)={vdd-0.86} v(xflash.xc3.xpre.dp)={vdd-0.75} v(xflash.xc3.xpre.tail)={vdd*76/96-0.8}
+.nodeset v(xflash.xc4.pp)={vdd} v(xflash.xc4.pn)={vdd-0.8} v(xflash.xc4.xpre.dn)={vdd-0.86} v(xflash.xc4.xpre.dp)={vdd-0.75} v(xflash.xc4.xpre.tail)={vdd*75/96-0.8}
+.nodeset v(xflash.xc5.pp)={vdd} v(xflash.xc5.pn)={vdd-0.8} v(xflash.xc5.xpre.dn)={vdd-0.86} v(xflash.xc5.xpre.dp)={vdd-0.75} v(xflash.xc5.xpre.tail)={vdd*74/96-0.8}
+.nodeset v(xflash.xc6.pp)={vdd} v(xflash.xc6.pn)={vdd-0.8} v(xflash.xc6.xpre.dn)={vdd-0.86} v(xflash.xc6.xpre.dp)={vdd-0.75} v(xflash.xc6.xpre.tail)={vdd*73/96-0.8}
+.nodeset v(xflash.xc7.pp)={vdd} v(xflash.xc7.pn)={vdd-0.8} v(xflash.xc7.xpre.dn)={vdd-0.86} v(xflash.xc7.xpre.dp)={vdd-0.75} v(xflash.xc7.xpre.tail)={vdd*72/96-0.8}
+.nodeset v(xflash.xc8.pp)={vdd} v(xflash.xc8.pn)={vdd-0.8} v(xflash.xc8.xpre.dn)={vdd-0.86} v(xflash.xc8.xpre.dp)={vdd-0.75} v(xflash.xc8.xpre.tail)={vdd*71/96-0.8}
+.nodeset v(xflash.xc9.pp)={vdd} v(xflash.xc9.pn)={vdd-0.8} v(xflash.xc9.xpre.dn)={vdd-0.86} v(xflash.xc9.xpre.dp)={vdd-0.75} v(xflash.xc9.xpre.tail)={vdd*70/96-0.8}
+.nodeset v(xflash.xc10.pp)={vdd} v(xflash.xc10.pn)={vdd-0.8} v(xflash.xc10.xpre.dn)={vdd-0.86} v(xflash.xc10.xpre.dp)={vdd-0.75} v(xflash.xc10.xpre.tail)={vdd*69/96-0.8}
+.nodeset v(xflash.xc11.pp)={vdd} v(xflash.xc11.pn)={vdd-0.8} v(xflash.xc11.xpre.dn)={vdd-0.86} v(xflash.xc11.xpre.dp)={vdd-0.75} v(xflash.xc11.xpre.tail)={vdd*68/96-0.8}
+.nodeset v(xflash.xc12.pp)={vdd} v(xflash.xc12.pn)={vdd-0.8} v(xflash.xc12.xpre.dn)={vdd-0.86} v(xflash.xc12.xpre.dp)={vdd-0.75} v(xflash.xc12.xpre.tail)={vdd*67/96-0.8}
+.nodeset v(xflash.xc13.pp)={vdd} v(xflash.xc13.pn)={vdd-0.8} v(xflash.xc13.xpre.dn)={vdd-0.86} v(xflash.xc13.xpre.dp)={vdd-0.75} v(xflash.xc13.xpre.tail)={vdd*66/96-0.8}
+.nodeset v(xflash.xc14.pp)={vdd} v(xflash.xc14.pn)={vdd-0.8} v(xflash.xc14.xpre.dn)={vdd-0.86} v(xflash.xc14.xpre.dp)={vdd-0.75} v(xflash.xc14.xpre.tail)={vdd*65/96-0.8}
+.nodeset v(vpre)={vdd*2/3}
+.nodeset v(xtrim.top)=0 v(xtrim.held)=0 v(xtrim.diode)=0 v(xtrim.mirror)=0 v(xtrim.reset_n)=0 v(xtrim.dump_n)=0 v(xtrim.xloop.amp)=0 v(xtrim.xloop.gate)=0 v(xtrim.xloop.nbias)=0 v(xtrim.xloop.tail)=0 v(xtrim.xloop.left)=0 v(xtrim.xcopy.mirror)=0 v(xtrim.xcopy.tail)=0
+
+* logic inputs and the taps' other users: the trim dac's reference input on the
+* window top, the range comparators on the range taps
 ct0 therm0 0 5f
 ct1 therm1 0 5f
 ct2 therm2 0 5f
@@ -100,158 +134,179 @@ cr4 vr4 0 40f
 
 .control
 set num_threads=1
+* KLU, with reltol 3e-4 and trtol 15 in place of 1e-4 and 7, moves the level against
+* each tap at the decision by under 0.03 mV (0.002 LSB) and halves the iterations
+option klu reltol=3e-4 trtol=15
 save vdd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + xflash.xc0.pp xflash.xc0.pn xflash.xc1.pp xflash.xc1.pn xflash.xc2.pp xflash.xc2.pn xflash.xc3.pp xflash.xc3.pn
 + xflash.xc4.pp xflash.xc4.pn xflash.xc5.pp xflash.xc5.pn xflash.xc6.pp xflash.xc6.pn xflash.xc7.pp xflash.xc7.pn
 + xflash.xc8.pp xflash.xc8.pn xflash.xc9.pp xflash.xc9.pn xflash.xc10.pp xflash.xc10.pn xflash.xc11.pp xflash.xc11.pn
 + xflash.xc12.pp xflash.xc12.pn xflash.xc13.pp xflash.xc13.pn xflash.xc14.pp xflash.xc14.pn
-
-* search state, drops in volts
+* search state, drops in volts; a lower bound of -1 or an upper bound of 9 is not known yet
 let drop = 0.31
 let lsb = 0
 let width = 0
-let slope = 0
 let saturation = 0
-let thresholds = vector(15)
-let k = 0
-let lower = 0
-let upper = 0
-let has_lower = 0
-let has_upper = 0
-let code_tests = 0
-let expand = 1
+let slope = 0
+let bias = 0
+let biased = 0
 let tests = 0
+let code_tests = 0
+let step = 0
 let first_drop = 0
-let first_level = 0
-let estimate = 0
-let next_estimate = 0
+let first_linear = 0
+let k = 0
+let thresholds = vector(15)
+let lower = vector(15)*0 - 1
+let upper = vector(15)*0 + 9
+let lower_linear = vector(15)
+let upper_linear = vector(15)
+let linear = vector(15)
+let decided = vector(15)
 
 while k lt 15
-  set index = "$&k"
-  let next = k + 1
-  if next gt 14
-    let next = 14
-  end
-  set next_index = "$&next"
   alter vdrop dc = drop
   tran 1n 55n 0 5n
   set run = $curplot
 
-  * preamp outputs sampled as the clock falls, decision read at the end
-  meas tran pp_k find v(xflash.xc{$index}.pp) at=51.9n
-  meas tran pn_k find v(xflash.xc{$index}.pn) at=51.9n
-  meas tran pp_next find v(xflash.xc{$next_index}.pp) at=51.9n
-  meas tran pn_next find v(xflash.xc{$next_index}.pn) at=51.9n
-  meas tran pp_far find v(xflash.xc14.pp) at=51.9n
-  meas tran pn_far find v(xflash.xc14.pn) at=51.9n
+  * every comparator's preamp output as the clock falls and its decision at the end
   meas tran supply find v(vdd) at=51.9n
-  meas tran decision_level find v(therm{$index}) at=54.9n
+  let j = 0
+  while j lt 15
+    set index = "$&j"
+    meas tran pp{$index} find v(xflash.xc{$index}.pp) at=51.9n
+    meas tran pn{$index} find v(xflash.xc{$index}.pn) at=51.9n
+    meas tran decision{$index} find v(therm{$index}) at=54.9n
+    let j = j + 1
+  end
   setplot const
-  let decided = {$run}.decision_level gt {$run}.supply/2
-  let level_k = {$run}.pp_k - {$run}.pn_k
-  let level_next = {$run}.pp_next - {$run}.pn_next
   if tests = 0
     let lsb = {$run}.supply/96
     let width = 0.04*lsb
-    let saturation = 1.05*abs({$run}.pp_far - {$run}.pn_far)
+    let saturation = 1.05*abs({$run}.pp14 - {$run}.pn14)
+  end
+
+  * each decision bounds its own threshold, whichever code the test was aimed at;
+  * a weak-inversion pair follows tanh, so atanh of the preamp output is linear in the drop
+  let j = 0
+  while j lt 15
+    set index = "$&j"
+    let decided[j] = {$run}.decision{$index} gt {$run}.supply/2
+    let ratio = ({$run}.pp{$index} - {$run}.pn{$index})/saturation
+    if ratio gt 0.98
+      let ratio = 0.98
+    end
+    if ratio lt -0.98
+      let ratio = -0.98
+    end
+    let linear[j] = 0.5*ln((1 + ratio)/(1 - ratio))
+    let dj = decided[j]
+    let lj = lower[j]
+    let uj = upper[j]
+    if dj
+      if drop lt uj
+        let upper[j] = drop
+        let upper_linear[j] = linear[j]
+      end
+    else
+      if drop gt lj
+        let lower[j] = drop
+        let lower_linear[j] = linear[j]
+      end
+    end
+    let j = j + 1
   end
   destroy $run
   let tests = tests + 1
+  let dk = decided[k]
+  let linear_k = linear[k]
+  echo "dnl: test $&tests code $&k drop $&drop decided $&dk linear $&linear_k"
 
-  * a weak-inversion pair follows tanh, so atanh of the preamp output is linear in the drop
-  let ratio_k = level_k/saturation
-  let ratio_next = level_next/saturation
-  if ratio_k gt 0.98
-    let ratio_k = 0.98
-  end
-  if ratio_k lt -0.98
-    let ratio_k = -0.98
-  end
-  if ratio_next gt 0.98
-    let ratio_next = 0.98
-  end
-  if ratio_next lt -0.98
-    let ratio_next = -0.98
-  end
-  let linear_k = 0.5*ln((1 + ratio_k)/(1 - ratio_k))
-  let linear_next = 0.5*ln((1 + ratio_next)/(1 - ratio_next))
-  echo "dnl: test $&tests code $&k drop $&drop decided $&decided level $&level_k"
-
-  * the first two tests give the slope
+  * the first two tests give the slope of the linearized preamp output
+  let searching = 1
   if tests = 1
     let first_drop = drop
-    let first_level = linear_k
-    if decided
-      let drop = drop - 0.3*lsb
-    else
-      let drop = drop + 0.3*lsb
-    end
+    let first_linear = linear[0]
+    let drop = drop + 0.3*lsb*(1 - 2*dk)
+    let searching = 0
   end
   if tests = 2
-    let slope = (linear_k - first_level)/(drop - first_drop)
+    let slope = (linear[0] - first_linear)/(drop - first_drop)
+    if slope le 0
+      echo "dnl: preamp slope has the wrong sign"
+      quit 1
+    end
+    let drop = drop - linear[0]/slope
+    let code_tests = 1
+    let searching = 0
   end
-  if slope = 0
-    if tests = 1
-      if decided
-        let upper = first_drop
-        let has_upper = 1
-      else
-        let lower = first_drop
-        let has_lower = 1
-      end
-    end
-  end
-  if slope gt 0
-    let estimate = drop - linear_k/slope
-    let next_estimate = drop - linear_next/slope
-    let code_tests = code_tests + 1
-    if decided
-      let upper = drop
-      let has_upper = 1
-    else
-      let lower = drop
-      let has_lower = 1
-    end
-    let direction = 1 - 2*decided
-    let done = 0
-    if has_lower & has_upper
-      if upper - lower lt 1.001*width
-        let done = 1
-      end
-    end
-    if done
-      let thresholds[k] = (lower + upper)/2
-      let k = k + 1
-      let has_lower = 0
-      let has_upper = 0
-      let expand = 1
-      let code_tests = 0
-      let drop = next_estimate - 0.5*width
-    else
 
-      * the first step trusts the preamp, later steps gallop, then halve the bracket
-      if code_tests = 1
-        let step = estimate + direction*0.5*width - drop
-        if direction*step lt width
-          let step = direction*width
+  if searching
+    * close every code that the tests so far bracket within the width
+    let closing = 1
+    while closing
+      let closing = 0
+      if k lt 15
+        let lk = lower[k]
+        let uk = upper[k]
+        if (lk ge 0) & (uk lt 9)
+          if uk - lk lt 1.001*width
+            let thresholds[k] = (lk + uk)/2
+            let bias = (biased*bias + (lower_linear[k] + upper_linear[k])/2)/(biased + 1)
+            let biased = biased + 1
+            let k = k + 1
+            let code_tests = 0
+            let closing = 1
+          end
         end
-      else
-        let step = direction*expand*width
-        let expand = 2*expand
       end
-      let drop = drop + step
-      if has_lower & has_upper
-        if (drop ge upper) | (drop le lower)
-          let drop = (lower + upper)/2
+    end
+
+    if k lt 15
+      if code_tests = 0
+        * a new code starts at the estimate from this test, less the mean bias of the
+        * latches at the thresholds found so far
+        let drop = drop - (linear[k] - bias)/slope
+      else
+        * then three steps of one width, doubled after while the decision holds,
+        * until the decisions bracket the threshold, and halves of the bracket
+        if code_tests le 3
+          let step = width
+        else
+          let step = 2*step
+        end
+        let dk = decided[k]
+        let drop = drop + (1 - 2*dk)*step
+      end
+      let code_tests = code_tests + 1
+    end
+  end
+
+  * keep the next test inside what is known of the code's threshold
+  if k lt 15
+    let lk = lower[k]
+    let uk = upper[k]
+    let inside_lower = 1
+    let inside_upper = 1
+    if lk ge 0
+      let inside_lower = drop gt lk
+    end
+    if uk lt 9
+      let inside_upper = drop lt uk
+    end
+    if (inside_lower = 0) | (inside_upper = 0)
+      if (lk ge 0) & (uk lt 9)
+        let drop = (lk + uk)/2
+      else
+        if lk ge 0
+          let drop = lk + width
+        else
+          let drop = uk - width
         end
       end
     end
   end
-  if slope lt 0
-    echo "dnl: preamp slope has the wrong sign"
-    quit 1
-  end
-  if tests gt 200
+  if tests gt 120
     echo "dnl: search did not converge"
     quit 1
   end
@@ -261,10 +316,11 @@ let threshold_lsb = thresholds/lsb
 print tests lsb
 print threshold_lsb
 setplot new
-let code = vector(15) + 1
 let threshold_drop = const.thresholds
 let supply = vector(15)*0 + const.lsb*96
-wrdata thresholds.txt threshold_drop supply
-rusage time
+let lower_drop = const.lower
+let upper_drop = const.upper
+wrdata thresholds.txt threshold_drop supply lower_drop upper_drop
+rusage time totiter traniter
 .endc
 .end

@@ -42,7 +42,7 @@ vclock clock vss pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
 rclock clock clk 50
 vtrim_high trim_high vss {vdd}
 vtrim_low trim_low vss 0
-xbias clk trim_low trim_low trim_low trim_low trim_high vtop in ib_core ib_bank ib_range ib_flash vdd vss trim_dac
+xbias clk trim_low trim_low trim_low trim_low trim_high vtop in ib_core ib_bank ib_range ib_flash vdd vss vpre trim_dac
 
 * the comparator and flash bias sinks end in diodes like those of their blocks
 xload_range ib_range ib_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

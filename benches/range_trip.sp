@@ -14,15 +14,26 @@ rcmp1 cmp1 0 1k
 rcmp2 cmp2 0 1k
 rcmp3 cmp3 0 1k
 
-* window-top taps with the flash ladder's source impedance
+* range taps as the flash makes them: a unit each from the trim dac's window-top copy,
+* which follows the ladder's window top; the copy's tail is biased from a plain
+* current like the trim dac's sinks, and an unpowered trim dac only brings its netlist
 xtop vdd vtop vss sky130_fd_pr__res_high_po w=2.85 l=170
 xbottom vtop vss vss sky130_fd_pr__res_high_po w=2.85 l=340
-xiso0 vtop vr0 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-xiso1 vtop vr1 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-xiso2 vtop vr2 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-xiso3 vtop vr3 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-xiso4 vtop vr4 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-ctop vtop 0 300f
+xcopy vtop vpre vpre copy_bias vdd vss trim_window_copy
+icopy vdd copy_bias 10u
+xcopy_bias copy_bias copy_bias vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8
+xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim_dac
+.nodeset v(vpre)={vdd*2/3}
+xiso0 vpre vr0 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xiso1 vpre vr1 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xiso2 vpre vr2 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xiso3 vpre vr3 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+xiso4 vpre vr4 vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+cwr0 vr0 0 20f
+cwr1 vr1 0 20f
+cwr2 vr2 0 20f
+cwr3 vr3 0 20f
+cwr4 vr4 0 20f
 
 * held drops on capid 0, loaded through pfets that open before the clock rises
 vload load_source 0 pulse(0 {vdd} 0.3n 0.5n 0.5n 1u 2u)

@@ -1,4 +1,4 @@
-loop gain and phase margin of the reference, booster and flash buffer loops
+loop gain and phase margin of the reference, booster, flash buffer and window-top copy loops
 
 * every loop is opened by a zero-volt source vz_LOOP between the driving node
 * y_LOOP and the loaded node x_LOOP, with a current source iz_LOOP into x_LOOP.
@@ -18,10 +18,10 @@ vsupply vdd 0 {vdd}
 xflash held held held held held held held held held held held held held held held held held held held held
 + 0 0 0 0 0 0 0 0 0 0
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ vtop_ref vr0 vr1 vr2 vr3 vr4 ib_flash vdd 0 flash
++ vtop_ref vr0 vr1 vr2 vr3 vr4 ib_flash vdd 0 vpre_ref flash
 vheld held 0 {vdd*0.75}
 iflash ib_flash 0 10u
-xtrim 0 0 0 0 0 0 vtop_ref vdd vdd vdd vdd vdd vdd 0 trim_dac
+xtrim 0 0 0 0 0 0 vtop_ref vdd vdd vdd vdd vdd vdd 0 vpre_ref trim_dac
 xcore vdd vdd vdd vdd vdd vdd ib_core vdd 0 core
 icore ib_core 0 5u
 
@@ -86,7 +86,7 @@ iz_buffer_top 0 x_buffer_top dc 0 ac 0
 ibuffer_top vdd ib_top 10u
 vmux_top mux_source_top 0 {vdd*2/3}
 rmux_top mux_source_top mux_top 2k
-xladder_top vtop_top vr0_top vr1_top vr2_top vr3_top vr4_top t1_top t2_top t3_top t4_top t5_top t6_top t7_top t8_top t9_top t10_top t11_top t12_top t13_top t14_top t15_top vdd 0 flash_ladder
+xladder_top vtop_top t1_top t2_top t3_top t4_top t5_top t6_top t7_top t8_top t9_top t10_top t11_top t12_top t13_top t14_top t15_top vdd 0 flash_ladder
 ipreamp_top vdd nbias_top 10u
 xpreamp_bias_top nbias_top nbias_top 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpreamp_top0 t1_top y_buffer_top pp_top0 pn_top0 nbias_top vdd 0 flash_preamp
@@ -111,7 +111,7 @@ iz_buffer_floor 0 x_buffer_floor dc 0 ac 0
 ibuffer_floor vdd ib_floor 10u
 vmux_floor mux_source_floor 0 {vdd*5/6}
 rmux_floor mux_source_floor mux_floor 2k
-xladder_floor vtop_floor vr0_floor vr1_floor vr2_floor vr3_floor vr4_floor t1_floor t2_floor t3_floor t4_floor t5_floor t6_floor t7_floor t8_floor t9_floor t10_floor t11_floor t12_floor t13_floor t14_floor t15_floor vdd 0 flash_ladder
+xladder_floor vtop_floor t1_floor t2_floor t3_floor t4_floor t5_floor t6_floor t7_floor t8_floor t9_floor t10_floor t11_floor t12_floor t13_floor t14_floor t15_floor vdd 0 flash_ladder
 ipreamp_floor vdd nbias_floor 10u
 xpreamp_bias_floor nbias_floor nbias_floor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpreamp_floor0 t1_floor y_buffer_floor pp_floor0 pn_floor0 nbias_floor vdd 0 flash_preamp
@@ -130,9 +130,59 @@ xpreamp_floor12 t13_floor y_buffer_floor pp_floor12 pn_floor12 nbias_floor vdd 0
 xpreamp_floor13 t14_floor y_buffer_floor pp_floor13 pn_floor13 nbias_floor vdd 0 flash_preamp
 xpreamp_floor14 t15_floor y_buffer_floor pp_floor14 pn_floor14 nbias_floor vdd 0 flash_preamp
 
+* window-top copy, idle and carrying the precharge's average current either way; its
+* load is the flash's five range taps, each a unit to a range comparator's input and
+* precharge switch, and the six mux nodes behind their precharge switches. its tail
+* is biased like the trim dac's sinks.
+icopy_bias vdd copy_bias 10u
+xcopy_bias copy_bias copy_bias 0 0 sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8
+vcopy_top copy_top 0 {vdd*2/3}
+.subckt stability_copy_load y
+xu0 y vr0 0 flash_unit
+xu1 y vr1 0 flash_unit
+xu2 y vr2 0 flash_unit
+xu3 y vr3 0 flash_unit
+xu4 y vr4 0 flash_unit
+cvr0 vr0 0 60f
+cvr1 vr1 0 60f
+cvr2 vr2 0 60f
+cvr3 vr3 0 60f
+cvr4 vr4 0 60f
+rs0 vr0 s0 5k
+rs1 vr1 s1 5k
+rs2 vr2 s2 5k
+rs3 vr3 s3 5k
+rs4 vr4 s4 5k
+cs0 s0 0 25f
+cs1 s1 0 25f
+cs2 s2 0 25f
+cs3 s3 0 25f
+cs4 s4 0 25f
+rm y m 1k
+cm m 0 100f
+cwire y 0 40f
+.ends
+
+xcopy_idle copy_top x_copy_idle y_copy_idle copy_bias vdd 0 trim_window_copy
+vz_copy_idle x_copy_idle y_copy_idle dc 0 ac 1
+iz_copy_idle 0 x_copy_idle dc 0 ac 0
+xload_copy_idle y_copy_idle stability_copy_load
+
+xcopy_source copy_top x_copy_source y_copy_source copy_bias vdd 0 trim_window_copy
+vz_copy_source x_copy_source y_copy_source dc 0 ac 1
+iz_copy_source 0 x_copy_source dc 0 ac 0
+xload_copy_source y_copy_source stability_copy_load
+iload_copy_source y_copy_source 0 3u
+
+xcopy_sink copy_top x_copy_sink y_copy_sink copy_bias vdd 0 trim_window_copy
+vz_copy_sink x_copy_sink y_copy_sink dc 0 ac 1
+iz_copy_sink 0 x_copy_sink dc 0 ac 0
+xload_copy_sink y_copy_sink stability_copy_load
+iload_copy_sink vdd y_copy_sink 3u
+
 .control
 set num_threads=1
-set loops = ( reference booster_idle booster_full buffer_top buffer_floor )
+set loops = ( reference booster_idle booster_full buffer_top buffer_floor copy_idle copy_source copy_sink )
 
 * voltage injection
 ac dec 40 100 10g

@@ -1,4 +1,4 @@
-startup of the bias reference on fast and slow supply ramps
+startup of the bias reference and the window-top copy on fast and slow supply ramps
 
 .param tramp=1u
 
@@ -32,11 +32,25 @@ vsense_range load_range ib_range 0
 xload_flash load_flash load_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_flash load_flash ib_flash 0
 
-xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd 0 trim_dac
+* the flash's load on the window-top copy: five range taps, each a unit to the range
+* comparator input, and the six mux nodes that it precharges
+xload_vr0 vpre load_vr0 0 sky130_fd_pr__res_high_po w=2.85 l=4.2
+xload_vr1 vpre load_vr1 0 sky130_fd_pr__res_high_po w=2.85 l=4.2
+xload_vr2 vpre load_vr2 0 sky130_fd_pr__res_high_po w=2.85 l=4.2
+xload_vr3 vpre load_vr3 0 sky130_fd_pr__res_high_po w=2.85 l=4.2
+xload_vr4 vpre load_vr4 0 sky130_fd_pr__res_high_po w=2.85 l=4.2
+cload_vr0 load_vr0 0 60f
+cload_vr1 load_vr1 0 60f
+cload_vr2 load_vr2 0 60f
+cload_vr3 load_vr3 0 60f
+cload_vr4 load_vr4 0 60f
+cload_mux vpre 0 100f
+
+xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd 0 vpre trim_dac
 
 .control
 set num_threads=1
-save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash)
+save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
 set worst = 0
 
 foreach ramp 1 100
@@ -53,8 +67,8 @@ foreach ramp 1 100
   let last_miss = 0
   let settled = time ge tfinal
 
-  * last time that any bias is more than 2 % from its final value
-  foreach branch i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash)
+  * last time that any bias, or the window-top copy, is more than 2 % from its final value
+  foreach branch i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
     let final = mean($branch * settled) / mean(settled)
     let error = abs($branch / final - 1)
     let late = (error gt 0.02) * time

@@ -14,8 +14,8 @@ xrange cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 c
 + range_comparators
 xflash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
 + dig0 dig1 dig2 dig3 sel0 sel1 sel2 sel3 sel4 clkb therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss flash
-xbias clkb trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss trim_dac
++ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss vpre flash
+xbias clkb trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss vpre trim_dac
 
 * route loads
 cwo0 out0 vss 3f

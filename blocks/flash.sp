@@ -82,7 +82,7 @@ xr a b vss sky130_fd_pr__res_high_po w=2.85 l=4.2 ; 622 ohm, 96 units draw 30 uA
 xr a b vss sky130_fd_pr__res_high_po w=2.85 l=42.4 ; 4.98 kohm, one head for eight
 .ends
 
-.subckt flash_ladder vtop vr0 vr1 vr2 vr3 vr4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
+.subckt flash_ladder vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
 * 16 units from vdd to the window floor
 xu1 vdd n8 vss flash_eight_units
 xu2 n8 floor vss flash_eight_units
@@ -115,76 +115,49 @@ xb6 b5 b6 vss flash_eight_units
 xb7 b6 b7 vss flash_eight_units
 xb8 b7 vss vss flash_eight_units
 
-* range comparator taps
-* Each range comparator gets the window top through its own unit, which carries
-* no dc current, so its precharge and kickback reach the others only attenuated.
-xi0 vtop vr0 vss flash_unit
-xi1 vtop vr1 vss flash_unit
-xi2 vtop vr2 vss flash_unit
-xi3 vtop vr3 vss flash_unit
-xi4 vtop vr4 vss flash_unit
-
-* tap decoupling
-* The preamp inputs kick every tap as the buffer output slews, and the bare ladder
-* takes tens of ns to recover, so each tap holds its own capacitor to vdd.
-xdt1 t1 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt2 t2 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt3 t3 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt4 t4 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt5 t5 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt6 t6 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt7 t7 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt8 t8 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt9 t9 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt10 t10 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt11 t11 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt12 t12 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt13 t13 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt14 t14 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdt15 t15 vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pF
-xdtop vtop vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
+* no tap decoupling
+* The preamp inputs push the taps as the buffer output crosses them. Bare taps,
+* with only the preamp gates on them, recover in about 10 ns, long before the
+* latches fire, and hold nothing into the next period. Capacitors to vdd would only
+* slow that recovery to about 70 ns and carry part of each kick into the next period.
 cwtop vtop vss 20f
-cwr0 vr0 vss 20f
-cwr1 vr1 vss 20f
-cwr2 vr2 vss 20f
-cwr3 vr3 vss 20f
-cwr4 vr4 vss 20f
 .ends
 
 * unity-gain input buffer
 * The input pair sits in its own p-well over deep n-well with the bulk tied to the
 * tail, so the gate charge follows the input and the mux node sees only overlap.
+* Pair and load are kept small, so that the output settles from the precharge level
+* within about 25 ns with no ringing; their offset moves every threshold alike.
 * ib takes a 10 uA bias current into the block.
 .subckt flash_buffer inp inn out ib vdd vss
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA diode
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 uA tail
-xm1 mirror inp tail tail sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 0.6 mV pair offset
-xm2 out inn tail tail sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; low vt keeps the output saturated up to 1.5 v, 0.9 mV offset
-xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm1 mirror inp tail tail sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1.2 mV pair offset
+xm2 out inn tail tail sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; low vt keeps the output saturated up to 1.5 v; small for a fast mirror pole
+xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends
 
-* cascoded preamplifier with resistor loads, gain about 12
+* cascoded preamplifier with resistor loads, gain about 7
 .subckt flash_preamp inp inn outp outn nbias vdd vss
-xm1 dn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; offset 1 mV
-xm2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1 dn inp tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.4 ad=2.47 as=2.47 pd=17.58 ps=17.58 ; small, for little charge on the taps; offset 1.6 mV
+xm2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.4 ad=2.47 as=2.47 pd=17.58 ps=17.58
 xc1 outn vdd dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode keeps the latch kickback off the inputs
 xc2 outp vdd dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA tail
-xrp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=75 ; 75 kohm for a gain of about 12 at 5 uA a side
-xrn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=159 ; 75 kohm for a gain of about 7 at 5 uA a side; wide, for 0.4 mV of offset
+xrn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=159
 .ends
 
 * strongarm latch, both outputs high in reset; on falls when inp is above inn
 .subckt flash_strongarm inp inn fire on op vdd vss
 xmt tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail switch, decides in about 1 ns
-xm1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; offset about 5 mV, divided by the preamp gain
-xm2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 on op xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-xm4 op on xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-xm6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; with the latch pair, about 6 mV of offset, 0.9 mV at the preamp input
+xm2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3 on op xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration, long enough to match
+xm4 op on xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration, long enough to match
+xm6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1 on fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; reset, minimum
 xr2 op fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr3 xa fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -192,18 +165,23 @@ xr4 xb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 .ends
 
 * comparator: preamp, strongarm, sr latch and output driver
+* The sr latch hangs on two inverters. Driven straight from the strongarm, its
+* nand inputs loaded the two outputs differently with the state it held, which
+* moved the threshold by 3.5 mV towards the last decision.
 .subckt flash_comparator inp inn fire out nbias vdd vss
 xpre inp inn pp pn nbias vdd vss flash_preamp
 xarm pp pn fire on op vdd vss flash_strongarm
-xsr1 on qn q vdd vss flash_nand
-xsr2 op q qn vdd vss flash_nand
+xbn on sn vdd vss flash_inverter
+xbp op sp vdd vss flash_inverter
+xsr1 sp qn q vdd vss flash_nor
+xsr2 sn q qn vdd vss flash_nor
 xdr qn out vdd vss flash_inverter wn=0.84 wp=1.68
 .ends
 
 .subckt flash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
 + cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43 dig0 dig1 dig2 dig3 sel0 sel1 sel2 sel3 sel4 clk
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss
++ vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss vpre
 
 * bias
 xmd ib_flash ib_flash vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA diode, low vt leaves the dac 0.9 v
@@ -213,7 +191,7 @@ xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 cwbias nbias vss 50f
 
 xtiming clk sense sense_n fire precharge_n vdd vss flash_timing
-xladder vtop vr0 vr1 vr2 vr3 vr4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash_ladder
+xladder vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash_ladder
 
 * switch drivers
 xdd0 dig0 sense d0 d0_n vdd vss flash_driver
@@ -255,13 +233,30 @@ xs2 m2 mux s2 s2_n vdd vss flash_switch
 xs3 m3 mux s3 s3_n vdd vss flash_switch
 xs4 m4 mux s4 s4_n vdd vss flash_switch
 
-* precharge to the window top
-xp0 m0 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
-xp1 m1 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
-xp2 m2 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
-xp3 m3 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
-xp4 m4 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
-xpm mux precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+* precharge to the copy of the window top, made in the trim dac
+cwpre vpre vss 20f
+
+* range comparator taps
+* Each range comparator gets the copy through its own unit, which carries no dc
+* current, so its precharge and kickback reach the others only attenuated.
+xi0 vpre vr0 vss flash_unit
+xi1 vpre vr1 vss flash_unit
+xi2 vpre vr2 vss flash_unit
+xi3 vpre vr3 vss flash_unit
+xi4 vpre vr4 vss flash_unit
+cwr0 vr0 vss 20f
+cwr1 vr1 vss 20f
+cwr2 vr2 vss 20f
+cwr3 vr3 vss 20f
+cwr4 vr4 vss 20f
+
+* mux precharge
+xp0 m0 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp1 m1 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp2 m2 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp3 m3 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xp4 m4 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
+xpm mux precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles in a few ns
 cwm0 m0 vss 3f
 cwm1 m1 vss 3f
 cwm2 m2 vss 3f

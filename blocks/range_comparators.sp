@@ -96,6 +96,9 @@ xr4 xb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 .ends
 
 * one range: capid switches, precharge, preamp, strongarm, sr latch and driver
+* The sr latch hangs on two inverters, so that the strongarm sees the same load
+* whichever way its last decision went (nand inputs straight on it gave 4.4 mV of
+* hysteresis).
 .subckt range_channel cap0 cap1 cap2 cap3 c0 c0_n c1 c1_n c2 c2_n c3 c3_n precharge_n fire vr above nbias vdd vss
 xs0 cap0 sample c0 c0_n vdd vss range_switch
 xs1 cap1 sample c1 c1_n vdd vss range_switch
@@ -107,8 +110,10 @@ cwsample sample vss 3f
 * above rises when the sampled node is below the tap
 xpre vr sample pp pn nbias vdd vss range_preamp
 xarm pp pn fire on op vdd vss range_strongarm
-xsr1 on qn q vdd vss range_nand
-xsr2 op q qn vdd vss range_nand
+xbn on sn vdd vss range_inverter
+xbp op sp vdd vss range_inverter
+xsr1 sp qn q vdd vss range_nor
+xsr2 sn q qn vdd vss range_nor
 xdr qn above vdd vss range_inverter wn=0.84 wp=1.68
 .ends
 

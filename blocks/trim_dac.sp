@@ -65,7 +65,16 @@ xmdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56
 xcdiode mirror vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF; a mos gate this close to threshold gives little
 .ends
 
-.subckt trim_dac clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss
+.subckt trim_window_copy inp inn out nbias vdd vss
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58  $ 10 uA, short to keep the gate line light
+xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 2 mV pair offset
+xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt leaves the pair 0.4 V at ss_cold
+xm4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl vss out vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 2 pF dominant pole, takes each precharge step
+.ends
+
+.subckt trim_dac clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss vpre
 
 * switch phases
 xphases clk reset_n dump_n vdd vss trim_phases
@@ -86,6 +95,15 @@ xmcore ib_core mirror vss vss sky130_fd_pr__nfet_01v8 w=58.68 l=2 ad=17.02 as=17
 xmbank ib_bank mirror vss vss sky130_fd_pr__nfet_01v8 w=23.58 l=2 ad=6.84 as=6.84 pd=47.74 ps=47.74  $ 2 uA
 xmrange ib_range mirror vss vss sky130_fd_pr__nfet_01v8 w=58.68 l=2 ad=17.02 as=17.02 pd=117.94 ps=117.94  $ 5 uA
 xmflash ib_flash mirror vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8  $ 10 uA
+
+* window-top copy
+* the flash precharges its mux nodes and, through its range taps, the range sampling
+* nodes from this copy, and the range comparators compare against it. the charge
+* that the sensing nodes return every period, which depends on what the slices held,
+* and the kickback of the range preamps, which depends on the next slice, so stay
+* off the ladder and the reference input. unity gain, so the loop is the amplifier's
+* own; its tail sits on the sink gate line.
+xcopy vtop vpre vpre mirror vdd vss trim_window_copy
 
 * trim bits
 xtb0 trim0 bit0_n vdd vss trim_inverter
@@ -132,4 +150,5 @@ cwcore ib_core vss 10f
 cwbank ib_bank vss 10f
 cwrange ib_range vss 10f
 cwflash ib_flash vss 10f
+cwvpre vpre vss 20f
 .ends

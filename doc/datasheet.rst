@@ -32,8 +32,11 @@ range's capacitor, in the next period, through a unity-gain buffer to fifteen
 preamp and StrongARM comparators on a res_high_po ladder, which give the
 mantissa. Every sensing node is precharged to the window top before it
 connects, so charge sharing pulls a held drop towards the range threshold and
-never moves a range boundary. If range 4 lies above the window, the code is
-(4, 15).
+never moves a range boundary. The precharge comes from a buffered copy of the
+window top, made in the trim DAC, which also feeds the range comparators'
+thresholds, so that neither the charge that the sensing nodes return nor the
+range comparators' kickback reaches the ladder. If range 4 lies above the
+window, the code is (4, 15).
 
 Range 0's pedestal is set by a switched-capacitor reference whose capacitor
 equals an integrating node, so the pedestal does not depend on the MIM corner,
@@ -146,7 +149,7 @@ Timing
      - range and flash comparators fire after about 0.7 ns and their SR
        latches hold; the sensing switches open about 6 ns later
    * - 50 to 100 ns
-     - sensing nodes precharged to the window top
+     - sensing nodes precharged to the copy of the window top
 
 Blocks
 ------
@@ -171,7 +174,7 @@ Blocks
      - ladder, two-level mux, buffer, fifteen comparators
    * - trim DAC
      - blocks/trim_dac.sp
-     - switched-capacitor reference, 5-bit input sink, bias sinks
+     - switched-capacitor reference, 5-bit input sink, bias sinks, window-top copy
    * - channel logic
      - rtl/channel_logic.sv
      - CapID counter, phase one-hots, priority encoder, ones counter, output

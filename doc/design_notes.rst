@@ -107,12 +107,59 @@ Latch kickback on the buffer output
    At fire the shared buffer output stepped by 11 mV, a code-dependent offset.
    A cascode in each flash preamp brings the step under 0.5 mV.
 
+Comparator hysteresis, not the ladder, gave the nominal DNL
+   The nominal 0.34 LSB of DNL was put down to the preamps kicking the ladder
+   while the buffer settled. A one-comparator deck with ideal inputs shows the
+   cause: after a decision with the level 50 mV above the tap the comparator
+   tripped 3.47 mV lower than after one 50 mV below (range comparators 4.4 mV),
+   and with its sr latch removed the two trip points agree to 0.005 mV. The
+   nand inputs of the sr latch loaded the two strongarm outputs differently
+   with the state that they held, so each threshold moved towards the last
+   decision. The dnl bench started every test from an operating point that
+   gmin stepping reached with the latches in arbitrary states (therm1, therm2
+   and therm8 to therm13 low, the others high or half-way), so the widths
+   next to a change of state were off by 0.3 LSB; the same bench with every
+   latch started in the same state read 0.08 LSB. In the channel a threshold
+   would move with the previous code. The sr latches now hang on two inverters
+   and are nor latches, in the flash and in the range comparators.
+
+Buffer still settling at the decision
+   The flash buffer (pair 32/2 um in its p-well, lvt load 60/2 um) slewed for
+   15 ns from the precharge level, rang by 35 mV until 45 ns, and was still
+   moving 1 mV/ns at the decision; its input capacitance pulled the held
+   capacitor with it by up to 30 mV. The load's mirror pole sat near 30 MHz. A
+   pair of 16/1 um and a load of 30/1 um settle within about 25 ns with no
+   ringing (phase margin 80 degrees at the window top, 65 at the floor). Their
+   larger offset moves every threshold alike.
+
 Ladder taps pushed by the preamps
-   The preamp inputs moved the taps by up to 26 mV while the buffer slewed, and
-   4 mV were left at fire. A 0.5 pF capacitor to vdd on each tap cut the kick
-   at fire from 17 to 2.4 mV, but the slow shift remains, and with the buffer
-   still settling at the falling edge it makes the mean code 1.13 LSB wide
-   and the nominal DNL 0.34 LSB. This is open.
+   A preamp input releases charge into its tap when the level rises past the
+   tap and its side of the pair turns off. With 0.5 pF to vdd on each tap the
+   ladder's common mode recovered with about 70 ns: for a level at the window
+   floor the taps were still 15 mV high at the decision, and 3.5 mV of each
+   kick was left in the next period, which moved every threshold with the
+   previous code. Bare taps recover in about 10 ns. With the tap capacitors
+   removed and preamp pairs of half the area (8.5/1.4 um, offset about 1.4 mV),
+   the taps are 1.25 mV high at the decision for a level at the floor, under
+   0.3 mV elsewhere, and 0.04 mV of it reaches the next period.
+
+Window top moved with the signal history
+   In a channel run at tt the window top stood at 1215 mV at the decision
+   through empty slices and at 1202 mV through 9 pC slices (mean 1207 and
+   1197 mV). Three paths moved it: the eleven sensing nodes, precharged from
+   the window top every period, returned a charge that depends on what the
+   slices held; the range preamps kicked the range taps, which hang on the
+   window top, with the next slice's charge; and the flash preamps' kick on
+   the taps decayed into the next period. The trim DAC now makes a copy of the
+   window top (a five-transistor amplifier in unity gain, 10 uA, 2 pF), and the
+   flash precharges its mux nodes from the copy and feeds the range taps from
+   it, so the range sampling nodes precharge, and the range comparators
+   compare, against the copy. Through the same history the window top now
+   stands at 1201.1 and 1200.3 mV at the decision (0.04 LSB apart) and at
+   1199.95 and 1199.96 mV on average. The copy itself moves with the history
+   by its load current over its gm, about 10 mV on average and 3.4 mV at the
+   end of the precharge, which moves the flash's reading by about 0.15 mV and
+   the range thresholds by about 5 mV either way.
 
 Sensing switches open after the fire
    Opening the sensing switches before the comparators fire would dump their
@@ -120,11 +167,20 @@ Sensing switches open after the fire
    0.7 ns after the falling edge and the switches open about 6 ns later, so
    the charge lands on the integrating capacitor.
 
-Slow operating point in the dnl bench
-   The latches are evaluating at t = 0, so each one-period test needs about
-   500 gmin-stepping iterations. The bisection starts from an estimate read off
-   the preamp output and needs about six tests a code, about 10 CPU minutes a
-   sample.
+Slow dnl bench
+   The bench took about 18 CPU minutes a run: 91 one-period tests, each of
+   about 1900 iterations, a quarter of them in gmin stepping because the
+   latches evaluate at t = 0. Starting guesses for the timing, the preamps and
+   the copy bring the operating point to about 40 iterations. Every test now
+   bounds all fifteen thresholds, each code starts at the estimate read off its
+   preamp less the mean bias of the latches found so far, and steps of one
+   resolution, doubled while the decision holds, then halve the bracket: 32
+   tests nominally, about 50 under mismatch. KLU, reltol 3e-4 and trtol 15 (in
+   place of 1e-4 and 7) move the level against each tap at the decision by
+   under 0.03 mV and halve the iterations. A run now takes about 20 000 to
+   35 000 iterations, 2 to 3 CPU minutes. Every threshold is still bracketed by
+   its own latch's decisions within 0.04 LSB, and the post-processing fails a
+   run whose bracket is wider or open.
 
 Logic
 -----
