@@ -268,9 +268,8 @@ while k lt 15
         * latches at the thresholds found so far
         let drop = drop - (linear[k] - bias)/slope
       else
-        * then three steps of one width, doubled after while the decision holds,
-        * until the decisions bracket the threshold, and halves of the bracket
-        if code_tests le 3
+        * then steps of one width, doubled while the decision holds, halve a bracket
+        if code_tests = 1
           let step = width
         else
           let step = 2*step
