@@ -40,7 +40,7 @@ rtrim0 trim0 vss 200
 * blocks
 * Every range output passes through a probe, so that the charge out of each range can be
 * integrated even where range 0 overloads.
-xbias clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss trim_dac
+xbias clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss vpre trim_dac
 xcore in core0 core1 core2 core3 core4 ib_core vdd vss core
 vprobe0 core0 out0 0
 vprobe1 core1 out1 0
@@ -52,12 +52,23 @@ xbank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 c
 
 * sensing loads
 * Each integrating node sees what it sees in the channel: the range comparator's input
-* switch and the flash's first mux level, each precharged from the ladder's window-top
-* taps, then the range preamp and, for range 0, the second mux level and the flash
-* buffer. The switch gates come from sources with the block timing (closed from the
+* switch and the flash's first mux level, each precharged from the trim DAC's copy of
+* the window top, then the range preamp and, for range 0, the second mux level and the
+* flash buffer. The switch gates come from sources with the block timing (closed from the
 * rising edge to 6 ns after the falling edge, precharge in between), and the latches,
 * which load only the preamp and buffer outputs, are left out to keep the benches short.
-xladder vtop vr0 vr1 vr2 vr3 vr4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash_ladder
+xladder vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash_ladder
+xi0 vpre vr0 vss flash_unit
+xi1 vpre vr1 vss flash_unit
+xi2 vpre vr2 vss flash_unit
+xi3 vpre vr3 vss flash_unit
+xi4 vpre vr4 vss flash_unit
+cwpre vpre vss 20f
+cwr0 vr0 vss 20f
+cwr1 vr1 vss 20f
+cwr2 vr2 vss 20f
+cwr3 vr3 vss 20f
+cwr4 vr4 vss 20f
 vprecharge precharge_n vss pulse({vdd} 0 57n 1n 1n 40n 100n)
 vsense0 sense0 vss pulse(0 {vdd} 101n 1n 1n 54n 400n)
 vsense1 sense1 vss pulse(0 {vdd} 201n 1n 1n 54n 400n)
@@ -144,12 +155,12 @@ xfs1 m1 mux vss vdd vdd vss flash_switch
 xfs2 m2 mux vss vdd vdd vss flash_switch
 xfs3 m3 mux vss vdd vdd vss flash_switch
 xfs4 m4 mux vss vdd vdd vss flash_switch
-xfp0 m0 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp1 m1 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp2 m2 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp3 m3 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp4 m4 precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfpm mux precharge_n vtop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp0 m0 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp1 m1 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp2 m2 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp3 m3 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp4 m4 precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfpm mux precharge_n vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwm0 m0 vss 3f
 cwm1 m1 vss 3f
 cwm2 m2 vss 3f
