@@ -118,6 +118,21 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - the linearity deck run once outside CI with tt devices, low MIM, high
        resistors, 1.71 V and 25 C: range 4 holds 0.443 V at 9.04 pC against
        a 0.570 V window top; a recorded sweep is pending
+   * - C1
+     - The nominal flash had 0.34 LSB of DNL before any mismatch, and one of
+       ten mismatch samples at tt read 0.70 LSB. The cause named was dynamic,
+       the preamp inputs kicking the ladder taps while the buffer slewed.
+     - high
+     - Partly wrong. The main cause was hysteresis: each comparator's SR
+       latch loaded the StrongARM outputs by its held state, so a threshold
+       moved 3.5 mV towards the last decision (4.4 mV in the range
+       comparators). Two inverters now stand between the StrongARM and a NOR
+       latch in both blocks. The buffer ringing and the tap kick were real
+       too: a smaller buffer settles in about 25 ns, the tap capacitors are
+       gone and the preamp pair is halved, and a larger StrongARM wins back
+       the offset.
+     - dnl at every corner (nominal 0.008, 0.040 and 0.006 LSB) and
+       10 samples at tt (0.14 to 0.44 LSB), schematic
    * - C2
      - The carry is largest where range 0 just overloads, not at 2 pC.
        Aligned pulses of 0.5 to 1 pC left 1.8 to 5.3 % in the next slice,
@@ -139,16 +154,6 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - Both slices on CapID 3, charge converted with range 0's gain measured
        in the same run, the channel's route loads, and the extracted core.
      - carry at every corner
-   * - C5
-     - The split, linearity and carry benches loaded each integrating node
-       with two grounded 25 fF capacitors and took the window top from their
-       own divider.
-     - medium
-     - benches/front_end.inc loads each node with the range comparator input
-       switch and preamp, the flash mux levels and buffer, precharged from
-       the flash's own taps, and the channel's route loads. The latches are
-       left out.
-     - split, linearity, carry, carry_sweep and straddle
    * - C4
      - The first slice after reset starts when the reset pfets release, with
        its INT switch already on, and held 287 mV against 266 to 269 mV for
@@ -162,6 +167,30 @@ netlists, the CI waveforms and longer runs of the channel deck.
        state.
      - channel bench at tt (`signoff sim signoff/lipsplitcolumn.toml channel
        --corner tt`, schematic): capid_spread_lsb 0.0045
+   * - C5
+     - The split, linearity and carry benches loaded each integrating node
+       with two grounded 25 fF capacitors and took the window top from their
+       own divider.
+     - medium
+     - benches/front_end.inc loads each node with the range comparator input
+       switch and preamp, the flash mux levels and buffer, precharged from
+       the flash's own taps, and the channel's route loads. The latches are
+       left out.
+     - split, linearity, carry, carry_sweep and straddle
+   * - C6
+     - The window-top tap also precharged five range sampling nodes and six
+       mux nodes, which returned a charge that depends on what the slices
+       held. vtop sat at 1215 mV through empty slices and 1202 mV through
+       9 pC slices, a window shift of 0.7 LSB.
+     - high
+     - The trim DAC makes a buffered copy of the window top (vpre, a
+       five-transistor amplifier of 10 uA with 2 pF). The mux precharge and
+       the five range taps take the copy, so the sensing charge and the range
+       preamps' kickback stay off the ladder.
+     - a channel run outside CI through empty and then 9 pC slices, on a
+       scratch copy of benches/channel.sp (vtop 0.83 mV or 0.044 LSB apart
+       at the decision, schematic), stability (the copy's
+       loop), startup and dnl with the sensing nodes precharging
    * - C7
      - integrate and reset_cap were decoded from the two-bit count, and at the
        1 to 2 and 3 to 0 steps the decode could pulse reset_cap of a
