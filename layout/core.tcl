@@ -22,6 +22,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# metal2 to metal4 over a via1 pad; metal3 is sized to its minimum area
+proc via23 {x y} {
+    via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc hwire {layer y x0 x1 {width 0.3}} { rect $layer $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}] }
 proc vwire {layer x y0 y1 {width 0.5}} { rect $layer [expr {$x - $width / 2}] $y0 [expr {$x + $width / 2}] $y1 }
 
@@ -60,8 +68,8 @@ set columns 8
 set rows 5
 
 # track heights above the row centre
-# the out0 track lies between out1 and out2, which swing with it, because every
-# femtofarad on out0 to a quiet net adds to the carry into the next slice.
+# out0 runs on metal4 over the gap between the out1 and out2 tracks, because
+# every femtofarad on out0 adds to the carry into the next slice.
 set track(vg) 3.275
 set track(in) 2.45
 set track(out1) 1.7
@@ -74,7 +82,7 @@ set track(vss) -3.2
 
 # buses right of the array
 set bus_x 64.0
-foreach net {out1 out0 out2 out3 out4 vcas vg in vss} {
+foreach net {out1 out2 out3 out4 vcas vg in vss} {
     set bus($net) $bus_x
     set bus_x [expr {$bus_x + 1.0}]
 }
@@ -161,7 +169,12 @@ for {set j 1} {$j < $rows - 1} {incr j} {
         set out out$role
         via1 [expr {$kx + 0.395}] [expr {$cy + $track($out)}]
         lappend start(vcas) $kx
-        lappend start($out) [expr {$kx + 0.395}]
+        if {$role == 0} {
+            via23 [expr {$kx + 0.395}] [expr {$cy + $track(out0)}]
+            lappend out0_drains($j) [expr {$kx + 0.395}]
+        } else {
+            lappend start($out) [expr {$kx + 0.395}]
+        }
     }
     foreach net [array names start] {
         set y [expr {$cy + $track($net)}]
@@ -292,8 +305,18 @@ via2 $casb_source [expr {$bias_y - 1.7}]
 via2 $casb_source [expr {$amp_cy - 3.0}]
 vwire metal3 $casb_source [expr {$amp_cy - 3.0}] [expr {$bias_y - 1.7}] 0.38
 
+# out0 rows, joined over the array centre and up to the top edge
+set out0_x [expr {$columns * $pitch_x / 2}]
+foreach j [array names out0_drains] {
+    set y [expr {$j * $pitch_y + 3.785 + $track(out0)}]
+    set xs [concat $out0_drains($j) $out0_x]
+    hwire metal4 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    lappend out0_rows $y
+}
+vwire metal4 $out0_x [expr {[tcl::mathfunc::min {*}$out0_rows] - 0.15}] $array_top 0.3
+
 # buses
-foreach net {out0 out1 out2 out3 out4} {
+foreach net {out1 out2 out3 out4} {
     vwire metal3 $bus($net) [expr {$lowest($net) - 0.25}] [expr {$array_top - 0.3}]
 }
 vwire metal3 $bus(vcas) [expr {$lowest(vcas) - 0.25}] [expr {$vcas_y + 0.25}]
@@ -302,8 +325,9 @@ vwire metal3 $bus(in) [expr {$gate_bottom - 0.25}] [expr {$highest(in) + 0.25}]
 vwire metal3 $bus(vss) [expr {$amp_cy - 9.25}] [expr {$highest(vss) + 0.25}]
 
 # ports
-set index 1
-foreach net {out0 out1 out2 out3 out4} {
+pin out0 metal4 [expr {$out0_x - 0.15}] [expr {$array_top - 1.0}] [expr {$out0_x + 0.15}] $array_top 2
+set index 2
+foreach net {out1 out2 out3 out4} {
     incr index
     pin $net metal3 [expr {$bus($net) - 0.25}] [expr {$array_top - 1.3}] [expr {$bus($net) + 0.25}] [expr {$array_top - 0.3}] $index
 }
