@@ -305,15 +305,27 @@ via2 $casb_source [expr {$bias_y - 1.7}]
 via2 $casb_source [expr {$amp_cy - 3.0}]
 vwire metal3 $casb_source [expr {$amp_cy - 3.0}] [expr {$bias_y - 1.7}] 0.38
 
-# out0 rows, joined over the array centre and up to the top edge
-set out0_x [expr {$columns * $pitch_x / 2}]
-foreach j [array names out0_drains] {
-    set y [expr {$j * $pitch_y + 3.785 + $track(out0)}]
-    set xs [concat $out0_drains($j) $out0_x]
-    hwire metal4 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    lappend out0_rows $y
+# out0 on metal4
+# the upper row runs its whole width. the lower row's drains join on either
+# side of the centre, and the innermost drain of each side rises to the upper
+# row. the right riser goes on to the top edge for the port.
+set middle [expr {$columns * $pitch_x / 2}]
+set lower_y [expr {1 * $pitch_y + 3.785 + $track(out0)}]
+set upper_y [expr {3 * $pitch_y + 3.785 + $track(out0)}]
+set upper [lsort -real $out0_drains(3)]
+hwire metal4 $upper_y [lindex $upper 0] [lindex $upper end]
+set left {}
+set right {}
+foreach x $out0_drains(1) {
+    if {$x < $middle} { lappend left $x } else { lappend right $x }
 }
-vwire metal4 $out0_x [expr {[tcl::mathfunc::min {*}$out0_rows] - 0.15}] $array_top 0.3
+set left [lsort -real $left]
+set right [lsort -real $right]
+hwire metal4 $lower_y [lindex $left 0] [lindex $left end]
+hwire metal4 $lower_y [lindex $right 0] [lindex $right end]
+vwire metal4 [lindex $left end] $lower_y $upper_y 0.3
+set out0_x [lindex $right 0]
+vwire metal4 $out0_x $lower_y $array_top 0.3
 
 # buses
 foreach net {out1 out2 out3 out4} {
