@@ -3,8 +3,8 @@ import sys
 
 import klayout.lay as lay
 
-# device, diffusion, poly, contact and the three routing layers
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)}
+# device, diffusion, poly, contacts and metal1 to metal4
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)}
 
 
 def plot(gds, png, width=1400):

@@ -22,7 +22,7 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# metal2 to metal4 over a via1 pad; metal3 is sized to its minimum area
+# metal2 to metal4 over a via1 pad, metal3 at its minimum area
 proc via23 {x y} {
     via2 $x $y
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
