@@ -212,9 +212,52 @@ Range outputs loaded by their tracks
    against 1.5 %. Range 0 now sits in the top and bottom rows only, and its
    track runs between the out1 and out2 tracks, which swing with it. Out0
    then carries 30 fF, mostly to out1 and out2, and carry reads 0.93, 0.91
-   and 1.736 % at tt, ss_cold and ff_hot. The schematic core reads 1.457 % at
-   ff_hot, so the limit left only about 2 fF of room on out0 at that corner,
-   and carry at ff_hot stays open.
+   and 1.736 % at tt, ss_cold and ff_hot. The schematic core then read
+   1.457 % at ff_hot, so the limit left only about 2 fF of room on out0 at
+   that corner.
+
+Range 0 output on metal4
+   With the present carry bench the metal2 tracks above, with their metal3
+   bus (29.8 fF of wiring on out0), read 1.573 % at ff_hot. Out0 now leaves
+   every range 0 drain through a via stack to metal4, which runs over the gap
+   between the out1 and out2 tracks in both outer rows. The upper row runs its
+   whole width, the lower row's drains join on either side of the centre and
+   rise to the upper row, and the right riser goes on over the dummy row to
+   the port at the top edge, where the integrator bank will meet it. Out0 has
+   no metal2 track and no bus.
+
+   ==============================================  ===========  ===========
+   Out0 route                                      Wiring (fF)  Carry at
+                                                                ff_hot (%)
+   ==============================================  ===========  ===========
+   Metal2 tracks and metal3 bus                    29.8         1.573
+   Metal4 rows, one riser at the array centre      19.8         1.478
+   Metal4 rows, lower row joined on either side    19.0         1.461
+   Compact range 0 plan, metal4 (not kept)         16.6         1.411
+   ==============================================  ===========  ===========
+
+   Of the 19.0 fF, 9.0 fF belong to the cascode drain strips and their via1
+   pads (3.2 fF to the cascode sources, 3.1 fF to the substrate, 1.3 fF to
+   vcas, 1.0 fF to the source of the next unit and 0.6 fF to the out1 and
+   out2 tracks that cross them). The eight via stacks add 1.4 fF and the
+   96 um of metal4 8.6 fF. Metal4 costs about 0.09 fF/um, mostly fringe to
+   the substrate and the unit gates below, and it is already at its 0.3 um
+   minimum width. Metal5 would cost about as much at its 1.6 um minimum.
+   Raising the in track from 2.45 to 2.8 um moved out0 by under 0.1 fF and
+   was not kept.
+
+   Carry at ff_hot falls by 0.01 to 0.02 % for each femtofarad taken off
+   out0, more for the last ones, so the 1.4 % aimed at needs about 16 fF. The drains and
+   via stacks alone give 10.4 fF, and the shortest route through the eight
+   drains of this plan adds about 8 fF. The drawn core reads 0.746, 0.837
+   and 1.461 % at tt, ss_cold and ff_hot, inside the 1.5 % limit with 0.04 %
+   to spare at ff_hot, and the split bench reads 1.92 % at tt.
+
+   A plan with range 0 in four neighbouring columns of each outer row
+   ({0 0 0 0 2 1} above {1 2 0 0 0 0}, every group still symmetric about the
+   centre) needs only 73 um of metal4 and reads 1.411 % at ff_hot. It changes
+   the positions that every range holds in the array, which the matching
+   rests on, so it is not kept.
 
 Abutted tap rings
    The bias string was first abutted to the amplifier's tap ring. The two
