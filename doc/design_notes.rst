@@ -199,6 +199,25 @@ String case in Icarus
    A case statement on a string in the model's parameter reader compared
    wrongly in Icarus and wrote the wrong table. The reader uses an if chain.
 
+Switch lines in the routed netlist
+   With the phase rings, Yosys merged each reset_cap flop with the integrate
+   flop that holds the same state, and the flow drove every port through a
+   clkdlybuf4s15 output buffer. The first count of decoded switch lines
+   treated that buffer as logic and read 21 on a netlist with no decode. The
+   count now passes single-input buffers and inverters, and reads 0.
+
+Channel bench after the counted start-up
+   The channel bench now reads its sequence after the 32 periods of the
+   counted start-up, 3.9 us into the run, and took 15.6 CPU minutes at tt in
+   place of about 7. The reference still starts from .ic near its settled
+   state and is settled by then (capid_spread_lsb 0.0045 at tt).
+
+Power-up run
+   The first power-up run divided by {vdd} inside the control section, which
+   ngspice read as the supply's waveform, and the drift line failed at the
+   ramp's zero. The deck measures the supply at the sample time and divides
+   by that.
+
 Channel
 -------
 

@@ -55,23 +55,35 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make channel` | runs the main sequence through the whole channel at the typical corner and prints each slice's charge and code (`CORNER=ss_cold` or `ff_hot` for the others) |
+| `make channel` | runs the main sequence through the whole channel at the typical corner and prints each slice's charge and code (`CORNER=ss_cold` or `ff_hot` for the others); it fails only when the simulation did not run, and the rows that it judges are printed above the slice table |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
-A whole `make test` takes about 36 minutes on 8 cores (about 260 CPU minutes, most of them in the dnl and split mismatch samples).
+These targets run outside CI and their results are recorded in doc/:
 
-The project needs these tools on the path: `signoff` (the sign-off command, version 1.6c or later), ngspice 45 with its XSPICE code models and the d_cosim Icarus interface, Icarus Verilog 13, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenSTA, the SKY130 PDK in `$PDK_ROOT`, and Python 3 with NumPy. `signoff` prints its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is released while it does.
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core with layout/core.tcl into build/layout/core.gds |
+| `make layout-plot` | redraws doc/core_layout.png from that layout |
+| `make crossings` | runs the shortest bench of every block at the crossed corners of signoff/extra/crossings.toml (doc/crossings.rst) |
+| `make power-up` | runs the whole channel from a supply ramp |
+| `make range-trip` | runs the range comparator trip points at the three locked corners |
+| `make logic-bench` | runs the self-checking logic testbench in Icarus |
+
+.ci/run prints the pending list and the CPU minutes of the whole run at its end.
+
+The project needs these tools on the path: `signoff` (the sign-off command, version 1.6c or later), ngspice 45 with its XSPICE code models and the d_cosim Icarus interface, Icarus Verilog 13, Magic and netgen with the kit's setup, KLayout with its Python module in `$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenSTA, the SKY130 PDK in `$PDK_ROOT`, and Python 3 with NumPy. `signoff` prints its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and nothing is released while it does.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit per block, and channel.sp, the top level |
-| rtl/channel_logic.sv | CapID counter, phase one-hots, priority encoder, thermometer decoder, output registers |
+| layout/core.tcl | Magic script that draws the core from the kit's device generators |
+| rtl/channel_logic.sv | phase rings, CapID counter, start-up count, priority encoder, thermometer decoder, output registers |
 | rtl/channel_cosim.sv | the vector wrapper that ngspice's d_cosim binds |
 | model/channel_model.sv | real-number model of the analog channel |
 | benches/ | ngspice testbenches and their post-processing |
-| flow/ | the stock OpenROAD flow for the logic and its slack check |
-| signoff/ | the configuration, the locked limits and the pending list |
+| flow/ | the stock OpenROAD flow for the logic, its slack check and the count of switch lines not driven straight from a flop |
+| signoff/ | the channel and core configurations, the locked limits and the pending list; signoff/extra/crossings.toml holds the crossed corners and the power-up run, outside CI |
 | tests/ | unit tests of the post-processing, the logic testbench, planted faults and test inputs |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, crossed corners and plots with their scripts |
