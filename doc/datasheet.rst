@@ -180,7 +180,8 @@ Blocks
      - Contents
    * - core
      - blocks/core.sp
-     - splitter (blocks/splitter.sp) and booster (blocks/booster.sp)
+     - splitter (blocks/splitter.sp) and booster (blocks/booster.sp), drawn
+       by layout/core.tcl
    * - integrator bank
      - blocks/integrator_bank.sp
      - 20 MIM capacitors, reset pfets, INT switches and their drivers, clamps
@@ -200,3 +201,22 @@ Blocks
    * - channel
      - blocks/channel.sp
      - the top level, with the logic in ngspice's d_cosim
+
+Layout
+------
+
+The core is drawn by layout/core.tcl from the kit's device generators and
+measures 93.3 by 38.4 um. The sixteen splitter units and the booster's two
+gain diodes form a common-centroid array of three rows of six, each unit with
+its cascode beside it, inside a ring of dummies whose terminals are tied to
+vss. Every group is symmetric about the array centre. Range 0 takes the outer
+columns of the top and bottom rows, and ranges 3 and 4 sit on either side of
+the centre. Range 0's output rises from each cascode drain to metal4 and runs
+over the array to its port at the top edge, which keeps the wiring on out0 at
+about 19 fF, because every femtofarad there adds to the carry. The booster
+sits to the right of the array. doc/core_layout.png, drawn by
+doc/plot_layout.py (`make layout-plot`), shows it.
+
+Every bench of the channel configuration simulates the core's extracted
+netlist (capacitance only). The other blocks are simulated as schematics with
+estimated wire loads.
