@@ -5,6 +5,8 @@ CORNER ?= tt
 CHANNEL_LOG := build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
 CROSSINGS := ss_1v89_0c ss_1v71_85c ff_1v71_85c ff_1v89_0c ss_rc_low ff_rc_high tt_1v71_rc_low
 CROSSED_BENCHES := split linearity carry dnl range_trip stability startup
+comma := ,
+space := $(subst ,, )
 
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
@@ -43,13 +45,14 @@ plots:
 range-trip:
 	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) range_trip --corner $$corner; done
 
-# shortest bench of every block at the crossed corners, benches side by side
+# shortest bench of every block at the crossed corners, benches side by side; each
+# bench keeps the logs of every corner in build/crossings/BENCH
 crossings: all
 	mkdir -p build/crossings
 	for bench in $(CROSSED_BENCHES); do \
-		( for corner in $(CROSSINGS); do \
-			signoff sim $(CROSSED) $$bench --corner $$corner || echo "$$bench $$corner: run failed"; \
-		done > build/crossings/$$bench.log 2>&1 ) & \
+		signoff sim $(CROSSED) $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 1 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+			|| echo "$$bench: run failed" >> build/crossings/$$bench.log & \
 	done; wait
 	@grep -h -e ": run failed" -e "^[a-z_]* [a-z0-9_]*: " build/crossings/*.log
 
