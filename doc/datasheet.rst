@@ -137,8 +137,8 @@ Start-up
 --------
 
 The switched-capacitor reference runs from the clock, and it settles within
-6 us of the supply ramp once the clock runs (startup bench, 2 % of the final
-bias). valid stays low for a counted start-up of 32 periods after rst_n is
+6.2 us of the supply ramp once the clock runs, at every corner and crossed
+corner (startup bench, 2 % of the final bias). valid stays low for a counted start-up of 32 periods after rst_n is
 released, and the results before it are to be discarded. The channel needs:
 
 - clk running at 10 MHz from the moment vdd is within 1.71 to 1.89 V;

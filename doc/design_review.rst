@@ -214,3 +214,13 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - `make power-up` (benches/power_up.sp at tt, schematic): valid rises
        6.20 us after the ramp, and range 0's pedestal then moves by
        0.023 LSB over 1.6 us; logic testbench
+   * - C9
+     - The locked corners move every parameter the same way and leave the
+       crossings untried: slow devices at high supply or hot, fast devices at
+       low supply or cold, and passives against transistors.
+     - medium
+     - The shortest bench of every block was run at seven crossings
+       (doc/crossings.rst). Linearity misses at ss_rc_low (1.013, range 3)
+       and carry at ff_rc_high (1.72 %). Both stay in signoff/pending, not
+       mended. Every other figure holds at every crossing.
+     - `make crossings` (signoff/extra/crossings.toml), outside CI

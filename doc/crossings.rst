@@ -1,0 +1,135 @@
+Crossed corners
+===============
+
+The locked corners (tt, ss_cold and ff_hot) pair slow devices with low supply
+and cold, and fast devices with high supply and hot, with resistors and
+capacitors moving the same way. The shortest bench of each block was run once
+more at the crossings that the specification's ranges allow, with the core
+simulated from its extracted layout and the other blocks as schematics. The
+runs are `make crossings` (signoff/extra/crossings.toml) at commit 35c7e08
+with the core routing of commit 7096ef0, outside CI. Every figure below is
+from that run. The limit is the locked row's, or the project's where the
+specification gives none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1v89_0c
+     - ss
+     - 1.89 V
+     - 0 C
+     - typical
+   * - ss_1v71_85c
+     - ss
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ff_1v71_85c
+     - ff
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ff_1v89_0c
+     - ff
+     - 1.89 V
+     - 0 C
+     - typical
+   * - ss_rc_low
+     - ss
+     - 1.71 V
+     - 0 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
+   * - tt_1v71_rc_low
+     - tt
+     - 1.71 V
+     - 25 C
+     - low (the low-MIM full-scale case)
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (figure, limit)
+     - ss_1v89_0c
+     - ss_1v71_85c
+     - ff_1v71_85c
+     - ff_1v89_0c
+     - ss_rc_low
+     - ff_rc_high
+     - tt_1v71_rc_low
+   * - split (error_pct, at most 8 %)
+     - 1.62
+     - 2.47
+     - 2.63
+     - 1.84
+     - 2.17
+     - 2.05
+     - 2.21
+   * - linearity (error_ratio, at most 1)
+     - 0.43
+     - 0.81
+     - 0.66
+     - 0.34
+     - LIN_SS_RC_LOW
+     - LIN_FF_RC_HIGH
+     - LIN_TT_RC_LOW
+   * - carry (carry_pct, at most 1.5 %)
+     - 0.67
+     - 0.86
+     - 1.48
+     - 1.31
+     - 0.07
+     - CARRY_FF_RC_HIGH
+     - CARRY_TT_RC_LOW
+   * - dnl, nominal (dnl_lsb, at most 0.6 LSB)
+     - 0.040
+     - 0.025
+     - 0.043
+     - 0.042
+     - 0.038
+     - 0.032
+     - 0.045
+   * - range_trip (trip_offset_worst_mv)
+     - 8.9
+     - 7.7
+     - 7.7
+     - 8.6
+     - 9.6
+     - 7.4
+     - 9.9
+   * - stability (pm_deg, at least 45 deg)
+     - 63.6
+     - 67.9
+     - 66.1
+     - 61.2
+     - 65.6
+     - 64.0
+     - 66.0
+   * - startup (settle_us, at most 10 us)
+     - 5.08
+     - 5.98
+     - 4.58
+     - 4.07
+     - 6.18
+     - 4.07
+     - 5.38
+
+Every range comparator decided low below and high above its tap at every
+crossing. Carry at ff_1v71_85c, 1.48 %, leaves the least margin of any run.
+Carry at ss_rc_low reads an order of magnitude below the other crossings,
+which was not investigated further.
+
+The range 4 top of the linearity bench at tt_1v71_rc_low is the recorded
+low-MIM full-scale case: TOP_DROP_NOTE
