@@ -212,6 +212,14 @@ Channel bench after the counted start-up
    place of about 7. The reference still starts from .ic near its settled
    state and is settled by then (capid_spread_lsb 0.0045 at tt).
 
+Channel bench time-out in CI
+   In the CI run of commit 6048a88, which shared the machine with the crossed
+   corners, the channel bench at tt ran past its 30-minute limit, and power,
+   function_typical and function_corners at tt gave no value. With the
+   extracted core and the window-top copy the tt run takes about 21 CPU
+   minutes, so a loaded machine leaves little margin. The bench's limit is
+   60 minutes.
+
 Power-up run
    The first power-up run divided by {vdd} inside the control section, which
    ngspice read as the supply's waveform, and the drift line failed at the

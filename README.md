@@ -21,31 +21,39 @@ are compared, digitized and reset.
 
 ## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/lipsplitcolumn.toml` (the whole CI run of `make test`) at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). No block is drawn yet, so no figure comes from an extracted layout. The real-number model is not yet compared with the transistors.
+The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit 6048a88, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The real-number model is not yet compared with the transistors.
+
+In that run the channel bench at tt ran past its 30-minute limit, because the crossed-corner runs shared the machine, so power, function_typical and function_corners at tt gave no value and the run ended with SIGNOFF FAIL. The limit is now 60 minutes, and the whole CI has not been run again since. The channel's tt figures (marked *) therefore come from earlier runs of `signoff sim signoff/lipsplitcolumn.toml channel --corner tt` on the schematic core, neither of them on the final circuit: power 0.85 mW and no code or function error with the window-top copy and the earlier logic, and a CapID spread of 0.0045 LSB with the present logic before the copy was added.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| split_ratio (split.error_pct) | at most 8 % | 1.23 | 1.00 | 1.22 | met |
-| split_ratio_mismatch, 20 samples a corner | at most 8 % | worst of 60: 3.93 (ss_cold) | | | met |
-| linearity (linearity.error_ratio) | at most 1 | 0.32 | 0.69 | 0.29 | met |
-| carry (carry.carry_pct) | at most 1.5 % | 0.70 | 0.68 | 1.44 | met |
-| noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.88 | 0.87 | 0.90 | met |
-| dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.34 to 0.70 | | | one sample missed, pending |
-| power (channel.power_mw) | at most 0.9 mW | 0.80 | (0.69) | (0.96) | met at tt, the only corner specified |
-| function_typical (channel.code_errors) | 0 | 0 | (7) | (8) | met at tt, the only corner required |
-| function_corners (channel.function_errors) | 0 | 0 | 0 | 0 | met |
-| stability (stability.pm_deg, worst loop) | at least 45 deg | 55.2 | 55.9 | 56.2 | met |
-| startup (startup.settle_us) | at most 10 us | 4.68 | 5.78 | 4.18 | met |
-| capid_pedestal, stretch | at most 0.25 LSB | 1.12 | 0.57 | 0.81 | missed, gates nothing |
-| carry_stretch, stretch | at most 0.5 % | 0.70 | 0.68 | 1.44 | missed, gates nothing |
+| split_ratio (split.error_pct), extracted core | at most 8 % | 1.93 | 1.97 | 1.85 | met |
+| split_ratio_mismatch, 20 samples a corner, extracted core | at most 8 % | worst 4.27 | worst 4.45 | worst 3.82 | met |
+| split_ratio_extracted (signoff/core.toml) | at most 8 % | met | met | met | met, with DRC and LVS clean |
+| linearity (linearity.error_ratio) | at most 1 | 0.49 | 0.62 | 0.78 | met |
+| carry (carry.carry_pct) | at most 1.5 % | 0.78 | 0.87 | 1.47 | met, small margin at ff_hot |
+| noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
+| dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.14 to 0.44 | | | met |
+| power (channel.power_mw) | at most 0.9 mW | 0.85* | (0.78) | (1.02) | met at tt, the only corner specified |
+| function_typical (channel.code_errors) | 0 | 0* | (5) | (5) | met at tt, the only corner required |
+| function_corners (channel.function_errors) | 0 | 0* | 0 | 0 | met |
+| stability (stability.pm_deg, worst loop) | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
+| startup (startup.settle_us) | at most 10 us | 4.87 | 5.98 | 4.28 | met |
+| capid_pedestal, stretch | at most 0.25 LSB | 0.0045* | 0.03 | 0.005 | met at ss_cold and ff_hot, gates nothing |
+| carry_stretch, stretch | at most 0.5 % | 0.78 | 0.87 | 1.47 | missed, gates nothing |
+| carry_sweep (project row), stretch | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
+| straddle (project row) | at most 1 | 0.32 | 0.38 | 0.13 | met |
 | reconstruction (model.recon_ratio) | at most 1 | | | | model bench not built, pending |
 | model_agreement (channel.model_disagree) | 0 | | | | not measured, pending |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.077 ns | | | met |
+| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.061 ns | | | met |
+| switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
 
-Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. Calibration, which belongs to the model bench, is not built yet.
+Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The nominal DNL without mismatch, from `signoff sim signoff/lipsplitcolumn.toml dnl --corner tt,ss_cold,ff_hot --samples 0` on the schematic, is 0.008, 0.040 and 0.006 LSB.
 
-The datasheet (doc/datasheet.rst) describes the design and its transfer function, doc/design_review.rst the review of the plan and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on the schematic.
+The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
+
+The datasheet (doc/datasheet.rst) describes the design, its start-up and its layout, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
