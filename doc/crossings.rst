@@ -82,17 +82,17 @@ Results
      - 0.81
      - 0.66
      - 0.34
-     - LIN_SS_RC_LOW
-     - LIN_FF_RC_HIGH
-     - LIN_TT_RC_LOW
+     - 1.013 (missed)
+     - 0.10
+     - 0.98
    * - carry (carry_pct, at most 1.5 %)
      - 0.67
      - 0.86
      - 1.48
      - 1.31
      - 0.07
-     - CARRY_FF_RC_HIGH
-     - CARRY_TT_RC_LOW
+     - 1.72 (missed)
+     - 0.35
    * - dnl, nominal (dnl_lsb, at most 0.6 LSB)
      - 0.040
      - 0.025
@@ -126,10 +126,17 @@ Results
      - 4.07
      - 5.38
 
+Two figures miss. Linearity at ss_rc_low reads 1.013 on range 3, whose drop
+at the top of its range reaches 0.619 V with low capacitors, past the window
+top where the INT switch starts to leave saturation. Carry at ff_rc_high reads
+1.72 %, from the out0 step at overload that the carry_sweep row also shows.
+Neither is mended yet, and both stand in signoff/pending.
+
 Every range comparator decided low below and high above its tap at every
-crossing. Carry at ff_1v71_85c, 1.48 %, leaves the least margin of any run.
-Carry at ss_rc_low reads an order of magnitude below the other crossings,
+crossing. Carry at ff_1v71_85c (1.48 %) leaves little margin. Carry at
+ss_rc_low and linearity at ff_rc_high read far below the other crossings,
 which was not investigated further.
 
-The range 4 top of the linearity bench at tt_1v71_rc_low is the recorded
-low-MIM full-scale case: TOP_DROP_NOTE
+tt_1v71_rc_low is the low-MIM full-scale case. Range 4 holds 0.468 V at the
+top of the linearity sweep, below the 0.570 V window top, so 9 pC stays inside
+the window there.
