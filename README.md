@@ -23,7 +23,7 @@ are compared, digitized and reset.
 
 The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit 6048a88, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The real-number model is not yet compared with the transistors.
 
-In that run the channel bench at tt ran past its 30-minute limit, because the crossed-corner runs shared the machine, so power, function_typical and function_corners at tt gave no value and the run ended with SIGNOFF FAIL. The limit is now 60 minutes, and the whole CI has not been run again since. The channel's tt figures (marked *) therefore come from earlier runs of `signoff sim signoff/lipsplitcolumn.toml channel --corner tt` on the schematic core, neither of them on the final circuit: power 0.85 mW and no code or function error with the window-top copy and the earlier logic, and a CapID spread of 0.0045 LSB with the present logic before the copy was added.
+In that run the channel bench at tt ran past its 30-minute limit, because the crossed-corner runs shared the machine, so power, function_typical and function_corners at tt gave no value and the run ended with SIGNOFF FAIL. The limit is now 60 minutes, and the whole CI has not been run again since. The channel's tt figures (marked *) therefore come from `make channel` on a clean clone of commit f44f75a, which holds the same circuits, with the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -34,12 +34,12 @@ In that run the channel bench at tt ran past its 30-minute limit, because the cr
 | carry (carry.carry_pct) | at most 1.5 % | 0.78 | 0.87 | 1.47 | met, small margin at ff_hot |
 | noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
 | dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.14 to 0.44 | | | met |
-| power (channel.power_mw) | at most 0.9 mW | 0.85* | (0.78) | (1.02) | met at tt, the only corner specified |
+| power (channel.power_mw) | at most 0.9 mW | 0.86* | (0.78) | (1.02) | met at tt, the only corner specified |
 | function_typical (channel.code_errors) | 0 | 0* | (5) | (5) | met at tt, the only corner required |
 | function_corners (channel.function_errors) | 0 | 0* | 0 | 0 | met |
 | stability (stability.pm_deg, worst loop) | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
 | startup (startup.settle_us) | at most 10 us | 4.87 | 5.98 | 4.28 | met |
-| capid_pedestal, stretch | at most 0.25 LSB | 0.0045* | 0.03 | 0.005 | met at ss_cold and ff_hot, gates nothing |
+| capid_pedestal, stretch | at most 0.25 LSB | 0.002* | 0.03 | 0.005 | met, gates nothing |
 | carry_stretch, stretch | at most 0.5 % | 0.78 | 0.87 | 1.47 | missed, gates nothing |
 | carry_sweep (project row), stretch | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
 | straddle (project row) | at most 1 | 0.32 | 0.38 | 0.13 | met |
