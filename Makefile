@@ -43,7 +43,7 @@ plots:
 
 # range comparator trip points against their taps, at every corner
 range-trip:
-	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) range_trip --corner $$corner; done
+	signoff sim $(MAIN) range_trip --corner tt,ss_cold,ff_hot
 
 # shortest bench of every block at the crossed corners, benches side by side; each
 # bench keeps the logs of every corner in build/crossings/BENCH
