@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// real-number model of the analog channel: splitter, integrators, carry and comparators
 module channel_model (
     input  logic        clk,
     input  logic [3:0]  integrate,
@@ -13,18 +12,15 @@ module channel_model (
 );
 
     parameter real VDD = 1.8;
-    parameter real PERIOD = 100e-9;
 
-    // drop of each range per unit of input charge, and with no signal
+    // every drop is volts below vdd, every gain volts per coulomb of input charge
     real gain [0:4][0:3];
     real pedestal [0:4][0:3];
-
-    // range output: parasitic, idle drop below vdd and the deepest drop the clamp allows
     real output_parasitic [0:4];
     real output_idle [0:4];
     real capacitance [0:4];
     real clamp_drop [0:4];
-
+    real sensing_capacitance [0:4];
     real range_threshold [0:4];
     real flash_threshold [0:14];
 
@@ -33,8 +29,7 @@ module channel_model (
     real slice_charge;
     logic [3:0] integrating, resetting;
 
-    // splitter share and drawn capacitor of a range; two unit-sized diodes from the
-    // unit gates to the input take 2 of 18 shares
+    // The two unit-sized diodes from the unit gates to the input take 2 of 18 shares.
     function automatic real share(input int r);
         return r == 4 ? 1.0 / 18 : 8.0 / 18 / (1 << r);
     endfunction
@@ -43,18 +38,24 @@ module channel_model (
         return r == 4 ? 1.20e-12 : 0.60e-12;
     endfunction
 
-    // nominal transfer function, until a parameter file replaces it
+    // nominal channel at 1.8 V
+    // Range 0's pedestal is trimmed so that the flash reads the window floor with no
+    // signal, after the sensing paths have pulled the held drop towards the top.
     initial begin
+        real floor_drop, quiescent;
+        floor_drop = (VDD / 6 - 50e-15 / 650e-15 * VDD / 3) / (600e-15 / 650e-15);
+        quiescent = floor_drop * drawn(0) / share(0);
         for (int r = 0; r < 5; r++) begin
             capacitance[r] = drawn(r);
             output_parasitic[r] = 15e-15;
             output_idle[r] = 0.45;
             clamp_drop[r] = 1.0;
+            sensing_capacitance[r] = 50e-15;
             range_threshold[r] = VDD / 3;
             last_drop[r] = 0.0;
             for (int c = 0; c < 4; c++) begin
                 gain[r][c] = share(r) / drawn(r);
-                pedestal[r][c] = VDD / 6 * share(r) / share(0) * drawn(0) / drawn(r);
+                pedestal[r][c] = quiescent * share(r) / drawn(r);
                 drop[r][c] = 0.0;
             end
         end
@@ -67,8 +68,7 @@ module channel_model (
         resetting = '0;
     end
 
-    // lines of "name index index value"; names: gain pedestal output_parasitic output_idle
-    // capacitance clamp_drop range_threshold flash_threshold
+    // parameter file
     task automatic load(input string path);
         int handle, count, first, second;
         string name;
@@ -80,6 +80,8 @@ module channel_model (
             count = $fscanf(handle, "%s %d %d %f\n", name, first, second, value);
             if (count != 4)
                 $fatal(1, "channel_model: unparsed line in %s", path);
+            if (first < 0 || second < 0 || second > 3 || first > (name == "flash_threshold" ? 14 : 4))
+                $fatal(1, "channel_model: index out of range in %s: %s %0d %0d", path, name, first, second);
             if (name == "gain")
                 gain[first][second] = value;
             else if (name == "pedestal")
@@ -92,6 +94,8 @@ module channel_model (
                 capacitance[first] = value;
             else if (name == "clamp_drop")
                 clamp_drop[first] = value;
+            else if (name == "sensing_capacitance")
+                sensing_capacitance[first] = value;
             else if (name == "range_threshold")
                 range_threshold[first] = value;
             else if (name == "flash_threshold")
@@ -102,10 +106,60 @@ module channel_model (
         $fclose(handle);
     endtask
 
+    // every parameter in use, in the format that load reads
+    task automatic save(input string path);
+        int handle;
+        handle = $fopen(path, "w");
+        if (handle == 0)
+            $fatal(1, "channel_model: cannot write %s", path);
+        for (int r = 0; r < 5; r++)
+            for (int c = 0; c < 4; c++)
+                $fdisplay(handle, "gain %0d %0d %.9e", r, c, gain[r][c]);
+        for (int r = 0; r < 5; r++)
+            for (int c = 0; c < 4; c++)
+                $fdisplay(handle, "pedestal %0d %0d %.9e", r, c, pedestal[r][c]);
+        for (int r = 0; r < 5; r++) begin
+            $fdisplay(handle, "output_parasitic %0d 0 %.9e", r, output_parasitic[r]);
+            $fdisplay(handle, "output_idle %0d 0 %.9e", r, output_idle[r]);
+            $fdisplay(handle, "capacitance %0d 0 %.9e", r, capacitance[r]);
+            $fdisplay(handle, "clamp_drop %0d 0 %.9e", r, clamp_drop[r]);
+            $fdisplay(handle, "sensing_capacitance %0d 0 %.9e", r, sensing_capacitance[r]);
+            $fdisplay(handle, "range_threshold %0d 0 %.9e", r, range_threshold[r]);
+        end
+        for (int k = 0; k < 15; k++)
+            $fdisplay(handle, "flash_threshold %0d 0 %.9e", k, flash_threshold[k]);
+        $fclose(handle);
+    endtask
+
     // charge delivered into the slice that integrates now
     task automatic inject(input real charge);
         slice_charge += charge;
     endtask
+
+    // transfer function of one range and CapID over one slice
+    // The range output follows its capacitor down once the drop passes the idle level,
+    // and the next capacitor pays back that output step as carry.
+    function automatic real held_drop(input int r, input int c, input real charge, input real previous);
+        real held;
+        held = pedestal[r][c];
+        held += gain[r][c] * charge;
+        held += output_parasitic[r] * (previous > output_idle[r] ? previous - output_idle[r] : 0.0) / capacitance[r];
+        held = held < clamp_drop[r] ? held : clamp_drop[r];
+        return held;
+    endfunction
+
+    // drop at the flash input, after sharing with sensing paths precharged to the window top
+    function automatic real seen_drop(input int r, input real held);
+        return held + sensing_capacitance[r] / (capacitance[r] + sensing_capacitance[r]) * (range_threshold[r] - held);
+    endfunction
+
+    function automatic logic range_above(input int r, input real held);
+        return held > range_threshold[r];
+    endfunction
+
+    function automatic logic flash_above(input int k, input int r, input real held);
+        return seen_drop(r, held) > flash_threshold[k];
+    endfunction
 
     // the phase one-hots are steady in mid-period
     always @(negedge clk) begin
@@ -115,42 +169,28 @@ module channel_model (
         for (int c = 0; c < 4; c++) begin
             if (compare[c])
                 for (int r = 0; r < 5; r++)
-                    above[r] <= drop[r][c] > range_threshold[r];
+                    above[r] <= range_above(r, drop[r][c]);
             if (digitize[c])
                 for (int k = 0; k < 15; k++)
-                    therm[k] <= drop[selected_range(range_select)][c] > flash_threshold[k];
+                    therm[k] <= flash_above(k, selected_range(range_select), drop[selected_range(range_select)][c]);
         end
     end
 
-    // end of a slice: integrate, carry the range outputs' charge and reset
+    // end of a slice
     always @(posedge clk) begin
         for (int c = 0; c < 4; c++) begin
             if (resetting[c])
                 for (int r = 0; r < 5; r++)
                     drop[r][c] = 0.0;
             if (integrating[c]) begin
-                for (int r = 0; r < 5; r++) begin
-                    drop[r][c] = pedestal[r][c] + gain[r][c] * slice_charge
-                               + carry(r, last_drop[r]);
-                    if (drop[r][c] > clamp_drop[r])
-                        drop[r][c] = clamp_drop[r];
-                end
+                for (int r = 0; r < 5; r++)
+                    drop[r][c] = held_drop(r, c, slice_charge, last_drop[r]);
                 for (int r = 0; r < 5; r++)
                     last_drop[r] = drop[r][c];
             end
         end
         slice_charge = 0.0;
     end
-
-    // the range output follows the capacitor once its drop passes the idle level,
-    // and the next capacitor pays back that output step
-    function automatic real carry(input int r, input real previous);
-        real step;
-        step = previous - output_idle[r];
-        if (step < 0.0)
-            step = 0.0;
-        return output_parasitic[r] * step / capacitance[r];
-    endfunction
 
     function automatic int selected_range(input logic [4:0] select);
         for (int r = 0; r < 5; r++)

@@ -43,13 +43,14 @@ module channel_logic_tb;
     endfunction
 
     function automatic int nominal_mantissa(real charge);
-        int range;
+        int range, mantissa;
         real drop;
         range = nominal_range(charge);
         if (range == 5)
             return 15;
         drop = model.pedestal[range][0] + model.gain[range][0] * charge;
-        return $floor((drop - VDD / 6) / (VDD / 6 / 16));
+        mantissa = $floor((model.seen_drop(range, drop) - VDD / 6) / (VDD / 6 / 16));
+        return mantissa < 0 ? 0 : mantissa;
     endfunction
 
     task automatic check_known(string where);
