@@ -11,7 +11,7 @@ space := $(subst ,, )
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 
-.PHONY: all layout layout-plot channel plots range-trip crossings power-up logic-bench unit test pending clean
+.PHONY: all layout layout-plot channel plots range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
 
 all: $(COSIM) layout
 
@@ -67,6 +67,30 @@ logic-bench: build/logic/channel_logic_tb
 build/logic/channel_logic_tb: tests/logic/channel_logic_tb.sv $(RTL) model/channel_model.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tests/logic/channel_logic_tb.sv model/channel_model.sv $(RTL)
+
+# model runs, from a parameter file in the format of channel_model's load task
+MODEL_RUN := build/model/model_run
+PARAMETERS ?= tests/cases/model_nominal.txt
+
+$(MODEL_RUN): model/model_run.sv model/channel_model.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ model/model_run.sv model/channel_model.sv $(RTL)
+
+# main sequence through the model, as a slice table
+model-run: $(MODEL_RUN)
+	python3 model/agreement.py sequence > build/model/main_sequence.txt
+	vvp -n $(MODEL_RUN) +parameters=$(PARAMETERS) +charges=build/model/main_sequence.txt \
+		+table=build/model/model_slices.txt +effective=build/model/parameters.txt
+
+# calibration with two charges per range and CapID, then the reconstruction sweep
+reconstruction: $(MODEL_RUN)
+	python3 model/reconstruction.py $(PARAMETERS) $(MODEL_RUN)
+
+# model against the transistors' slices of the last make channel run
+agreement: model-run
+	python3 model/agreement.py slices $(CHANNEL_LOG) build/model/main_sequence.txt > build/model/channel_slices.txt
+	python3 model/agreement.py compare build/model/parameters.txt build/model/main_sequence.txt \
+		build/model/channel_slices.txt build/model/model_slices.txt
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -11,7 +11,7 @@ module model_run;
 
     // bisection of a code transition
     localparam real SEARCH_TOP = 20e-12;
-    localparam int SEARCH_STEPS = 36;
+    localparam int SEARCH_STEPS = 30;
     localparam int LOW_MANTISSA = 4;
     localparam int HIGH_MANTISSA = 14;
 
