@@ -133,7 +133,7 @@ def table_from_log(path):
             if not match:
                 raise InputError("unparsed line in %s: %s" % (path, line.strip()))
             fields = match.groups()
-            rows.append((int(fields[0]), float(fields[1]) * 1e-15, int(fields[2]), int(fields[3]),
+            rows.append((int(fields[0]), float(fields[1]) / 1e15, int(fields[2]), int(fields[3]),
                          int(fields[4]), 0 if fields[6] else 1))
     if not rows or [row[0] for row in rows] != list(range(len(rows))):
         raise InputError("no slice lines, or slices out of order, in %s" % path)

@@ -70,16 +70,15 @@ module channel_model (
 
     // parameter file
     task automatic load(input string path);
-        int handle, count, first, second;
-        string name;
+        int handle, first, second;
+        string line, name, rest;
         real value;
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "channel_model: cannot open %s", path);
-        while (!$feof(handle)) begin
-            count = $fscanf(handle, "%s %d %d %f\n", name, first, second, value);
-            if (count != 4)
-                $fatal(1, "channel_model: unparsed line in %s", path);
+        while ($fgets(line, handle) > 0) begin
+            if ($sscanf(line, "%s %d %d %f %s", name, first, second, value, rest) != 4)
+                $fatal(1, "channel_model: unparsed line in %s: %s", path, line);
             if (first < 0 || second < 0 || second > 3 || first > (name == "flash_threshold" ? 14 : 4))
                 $fatal(1, "channel_model: index out of range in %s: %s %0d %0d", path, name, first, second);
             if (name == "gain")

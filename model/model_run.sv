@@ -131,15 +131,15 @@ module model_run;
     int first_slice;
 
     task automatic read_charges(input string path);
-        int handle, count;
+        int handle;
+        string line, rest;
         real value;
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "model_run: cannot open %s", path);
-        while (!$feof(handle)) begin
-            count = $fscanf(handle, "%f\n", value);
-            if (count != 1)
-                $fatal(1, "model_run: unparsed line in %s", path);
+        while ($fgets(line, handle) > 0) begin
+            if ($sscanf(line, "%f %s", value, rest) != 1)
+                $fatal(1, "model_run: unparsed line in %s: %s", path, line);
             charge_list.push_back(value);
         end
         $fclose(handle);
