@@ -157,6 +157,12 @@ class Files(unittest.TestCase):
         self.assertEqual(len(rows), 16)
         self.assertEqual(rows[7], (7, 600e-15, 3, 1, 4, 1))
 
+    def test_channel_log_of_the_transistors(self):
+        rows = agreement.table_from_log(os.path.join(HERE, "cases", "channel_tt_post.log"))
+        self.assertEqual(len(rows), 16)
+        self.assertEqual(rows[11], (11, 3200e-15, 3, 3, 3, 1))
+        self.assertEqual(rows[14], (14, 9000e-15, 2, 4, 6, 1))
+
     def test_channel_log_invalid_slice(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write(folder, "post.log", "slice 0:    20.0 fC  capid 2  code (0,  1)  decoded    41.1 fC  invalid\n")
