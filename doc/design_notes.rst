@@ -471,3 +471,32 @@ Straddling pulse
    by about 12 ns, so the first slice gets less than half. Both together read
    within 16 fC of 2 pC at tt, 23 fC at ss_cold and 6 fC at ff_hot, against
    half a bin plus 1 % (71, 77 and 67 fC).
+
+Model
+-----
+
+Flash read without the sensing paths
+   The model compared the held drop with the flash thresholds directly, and
+   its range 0 pedestal sat at the window floor (0.3 V). The flash reads the
+   drop after the 50 fF of the two sensing paths, precharged to the window
+   top, have shared with it, and the trim sets the held pedestal to 0.275 V.
+   Over the main sequence the model read one code away from the channel
+   bench's nominal transfer function at 6 of the 16 slices, for example
+   (0, 12) for 310 fC in place of (0, 11). The model now shares each drop
+   with sensing_capacitance before the flash, and its nominal pedestals are
+   those of the trimmed channel. It gives the nominal codes of every slice.
+
+Unknown outputs in Icarus
+   In the model run, $isunknown returned true for a known 10-bit word of
+   capid, exponent, mantissa and valid (Icarus 13), and the run stopped at
+   its first code. The run tests the word's parity against x instead. The
+   31-bit word that the logic testbench tests gave the right answer with and
+   without unknown bits.
+
+Calibration transitions
+   Transitions into mantissa 2 and 14 were the first choice. With a range's
+   gain 10 % high against the range below, that range takes over at
+   mantissa 2.7, so the lowest charge that reaches (r, 2) is the range
+   boundary and not a transition. The calibration uses mantissa 4 and 14, and
+   fails when the codes on either side of a transition are not in the same
+   range.
