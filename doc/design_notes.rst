@@ -494,9 +494,10 @@ Unknown outputs in Icarus
    without unknown bits.
 
 Calibration transitions
-   Transitions into mantissa 2 and 14 were the first choice. With a range's
-   gain 10 % high against the range below, that range takes over at
-   mantissa 2.7, so the lowest charge that reaches (r, 2) is the range
-   boundary and not a transition. The calibration uses mantissa 4 and 14, and
-   fails when the codes on either side of a transition are not in the same
-   range.
+   With transitions into mantissa 2 and 14 and range 2's gain 10 % high
+   (tests/cases/model_range2_gain_high.txt), the least charge that reached
+   (2, 2) read (1, 15) just below and (2, 2) above. Range 2 takes over at
+   mantissa 2.7 there, so that charge was the range boundary and not a
+   transition. The calibration uses mantissa 4 and 14, and fails when the
+   codes on either side of a transition are not the two codes of that
+   transition.
