@@ -51,9 +51,11 @@ In that run the channel bench at tt ran past its 30-minute limit, because the cr
 
 Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The nominal DNL without mismatch, from `signoff sim signoff/lipsplitcolumn.toml dnl --corner tt,ss_cold,ff_hot --samples 0` on the schematic, is 0.008, 0.040 and 0.006 LSB.
 
+With its nominal parameters the model reads recon_ratio 0.804, and model_disagree 0 against the codes of the channel bench at tt (doc/model.rst). Both rows wait for parameters from block runs at each corner.
+
 The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
 
-The datasheet (doc/datasheet.rst) describes the design, its start-up and its layout, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
+The datasheet (doc/datasheet.rst) describes the design, its start-up and its layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
@@ -76,6 +78,9 @@ These targets run outside CI and their results are recorded in doc/:
 | `make power-up` | runs the whole channel from a supply ramp |
 | `make range-trip` | runs the range comparator trip points at the three locked corners |
 | `make logic-bench` | runs the self-checking logic testbench in Icarus |
+| `make model-run` | runs the main sequence through the logic and the real-number model, and writes its slice table (`PARAMETERS=` names the parameter file) |
+| `make reconstruction` | calibrates the model with two charges per range and CapID, runs the reconstruction sweep and prints recon_ratio |
+| `make agreement` | compares the model's codes with those of the last `make channel` run and prints model_disagree |
 
 .ci/run prints the pending list and the CPU minutes of the whole run at its end.
 
@@ -90,6 +95,8 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | rtl/channel_logic.sv | phase rings, CapID counter, start-up count, priority encoder, thermometer decoder, output registers |
 | rtl/channel_cosim.sv | the vector wrapper that ngspice's d_cosim binds |
 | model/channel_model.sv | real-number model of the analog channel |
+| model/model_run.sv | the logic and the model over a charge list, with the calibration search |
+| model/reconstruction.py, model/agreement.py | calibration and reconstruction sweep, and the comparison of model and transistor codes |
 | benches/ | ngspice testbenches and their post-processing |
 | flow/ | the stock OpenROAD flow for the logic, its slack check and the count of switch lines not driven straight from a flop |
 | signoff/ | the channel and core configurations, the locked limits and the pending list; signoff/extra/crossings.toml holds the crossed corners and the power-up run, outside CI |
