@@ -1,8 +1,10 @@
+import io
 import os
 import subprocess
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
@@ -73,6 +75,26 @@ class ModelRun(unittest.TestCase):
             for c in range(4):
                 self.assertAlmostEqual(recon.bin_charge(constants, r, c) / channel_post.bin_charge(1.8, r),
                                        1, delta=1e-6)
+
+    def sweep_ratio(self, parameters):
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(recon.main(["reconstruction.py", parameters, self.program]), 0)
+        lines = output.getvalue().splitlines()
+        self.assertTrue(lines[-1].startswith("recon_ratio = "))
+        return float(lines[-1].split()[-1]), lines[-3]
+
+    def test_sweep_of_the_nominal_model(self):
+        # a noiseless model misses by at most half a bin: 25.9 fC at 482 fC on range 1
+        ratio, worst = self.sweep_ratio(NOMINAL)
+        self.assertAlmostEqual(ratio, 25.91 / (27.42 + 4.82), delta=0.002)
+        self.assertIn("482.45 fC on range 1", worst)
+
+    def test_sweep_catches_a_gain_step_at_a_boundary(self):
+        # range 4 takes over below its floor, and 5.6 pC reads 6.05 pC
+        ratio, worst = self.sweep_ratio(os.path.join(HERE, "cases", "model_range3_gain_high.txt"))
+        self.assertGreater(ratio, 1.5)
+        self.assertIn("on range 4", worst)
 
     def test_garbled_inputs_fail(self):
         garbled = os.path.join(self.folder.name, "garbled.txt")
