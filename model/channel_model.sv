@@ -79,7 +79,8 @@ module channel_model (
         while ($fgets(line, handle) > 0) begin
             if ($sscanf(line, "%s %d %d %f %s", name, first, second, value, rest) != 4)
                 $fatal(1, "channel_model: unparsed line in %s: %s", path, line);
-            if (first < 0 || second < 0 || second > 3 || first > (name == "flash_threshold" ? 14 : 4))
+            if (first < 0 || first > (name == "flash_threshold" ? 14 : 4) || second < 0
+                    || second > (name == "gain" || name == "pedestal" ? 3 : 0))
                 $fatal(1, "channel_model: index out of range in %s: %s %0d %0d", path, name, first, second);
             if (name == "gain")
                 gain[first][second] = value;

@@ -98,7 +98,8 @@ class ModelRun(unittest.TestCase):
 
     def test_garbled_inputs_fail(self):
         garbled = os.path.join(self.folder.name, "garbled.txt")
-        for text in ("gain 0 0\n", "gain 0 0 x\n", "offset 0 0 1\n", "gain 5 0 1e12\n"):
+        for text in ("gain 0 0\n", "gain 0 0 x\n", "offset 0 0 1\n", "gain 5 0 1e12\n", "clamp_drop 0 1 1.0\n",
+                     "flash_threshold 15 0 0.5\n", "gain 0 0 1e12 1e12\n"):
             with open(garbled, "w") as handle:
                 handle.write(text)
             self.assertNotEqual(self.run_model([0], parameters=garbled).returncode, 0, text)
