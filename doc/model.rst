@@ -58,7 +58,7 @@ at one corner, after the pedestal trim.
    * - gain
      - range 0-4, CapID 0-3
      - V/C
-     - share / 0.60 pF (1.20 pF for range 4), 741 V/pC on range 0
+     - share / 0.60 pF (1.20 pF for range 4), 0.741 V/pC on range 0
    * - pedestal
      - range 0-4, CapID 0-3
      - V
@@ -253,4 +253,4 @@ range 2's gain 10 % high, range 3 still starts above its floor, and the two
 pulses on range 2 (1.5 and 2 pC) move by one code each, which the agreement
 row allows.
 
-A calibration and sweep run takes 4 to 6 CPU seconds.
+A calibration and sweep run takes 3.4 to 5.2 CPU seconds in Icarus, and 4 to 6 s with its Python driver, on a machine shared with other runs.
