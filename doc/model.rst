@@ -242,7 +242,7 @@ parameter file named.
 With nominal parameters the model and the transistors give the same code for
 14 of the 16 slices, and 3.2 and 9 pC differ by one code. A noiseless model
 reads at most half a bin from the centre of its bin, so the ratio cannot
-exceed about 0.85 once the calibration is exact.
+exceed about 0.86 (range 1 at 0.44 pC) once the calibration is exact.
 
 With range 3's gain 10 % high, range 3 leaves the window at 5.55 pC, where
 range 4 still lies 0.68 LSB below the window floor. Every charge from 5.55 to
@@ -253,4 +253,5 @@ range 2's gain 10 % high, range 3 still starts above its floor, and the two
 pulses on range 2 (1.5 and 2 pC) move by one code each, which the agreement
 row allows.
 
-A calibration and sweep run takes 3.4 to 5.2 CPU seconds in Icarus, and 4 to 6 s with its Python driver, on a machine shared with other runs.
+A calibration and sweep run takes 3.4 to 5.2 CPU seconds in Icarus, and 4 to
+6 s with its Python driver, on a machine shared with other runs.
