@@ -188,6 +188,34 @@ def power_mw(waves, vdd):
     return vdd * current * 1e3
 
 
+def measure(folder, vdd):
+    """Slices and figures of the run in folder; prints the slice lines and the figures."""
+    waves = read_waves(os.path.join(folder, "channel_waves.txt"))
+    slices = read_codes(waves, vdd, len(SEQUENCE))
+    figures = {
+        "code_errors": code_errors(vdd, slices, SEQUENCE),
+        "function_errors": function_errors(vdd, slices, SEQUENCE),
+        "capid_spread_lsb": capid_spread_lsb(waves, vdd),
+        "power_mw": power_mw(waves, vdd),
+    }
+    for k, (word, charge) in enumerate(zip(slices, SEQUENCE)):
+        print("slice %d: %7.1f fC  capid %d  code (%d, %2d)  decoded %7.1f fC%s" % (
+            k, charge * 1e15, word["capid"], word["exponent"], word["mantissa"],
+            decode(vdd, min(word["exponent"], 4), word["mantissa"]) * 1e15,
+            "" if word["valid"] else "  invalid"))
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return slices, figures
+
+
+def write_table(path, slices):
+    """Slice table of the model run's format: index, capid, exponent, mantissa, valid."""
+    with open(path, "w") as handle:
+        for k, word in enumerate(slices):
+            handle.write("%d %d %d %d %d\n" % (
+                k, word["capid"], word["exponent"], word["mantissa"], int(word["valid"])))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -196,24 +224,10 @@ def main():
         print("channel_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        waves = read_waves(os.path.join(folder, "channel_waves.txt"))
-        slices = read_codes(waves, vdd, len(SEQUENCE))
-        figures = {
-            "code_errors": code_errors(vdd, slices, SEQUENCE),
-            "function_errors": function_errors(vdd, slices, SEQUENCE),
-            "capid_spread_lsb": capid_spread_lsb(waves, vdd),
-            "power_mw": power_mw(waves, vdd),
-        }
+        measure(folder, vdd)
     except InputError as error:
         print("channel_post: %s" % error, file=sys.stderr)
         return 1
-    for k, (word, charge) in enumerate(zip(slices, SEQUENCE)):
-        print("slice %d: %7.1f fC  capid %d  code (%d, %2d)  decoded %7.1f fC%s" % (
-            k, charge * 1e15, word["capid"], word["exponent"], word["mantissa"],
-            decode(vdd, min(word["exponent"], 4), word["mantissa"]) * 1e15,
-            "" if word["valid"] else "  invalid"))
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
     return 0
 
 

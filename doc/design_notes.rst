@@ -226,6 +226,13 @@ Power-up run
    ramp's zero. The deck measures the supply at the sample time and divides
    by that.
 
+Slow detailed routing
+   At a core utilization of 30 % the stock flow's detailed router took 36
+   iterations to clear a handful of metal spacing violations on met2 and
+   met3, which cost 17 of the flow's 20 CPU minutes. At 20 % it finished in
+   two iterations with no violation, and the flow takes 4 CPU minutes. The
+   worst slack moved from 0.061 to 0.059 ns (hold at the fast corner).
+
 Channel
 -------
 

@@ -6,7 +6,7 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/channel_logic.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 export SYNTH_ARGS = -noabc
 
