@@ -136,12 +136,25 @@ def worst_pulse(constants, slices):
     return worst
 
 
+def write_sweep(path, constants, slices):
+    """Every pulse of the sweep with its code, reconstructed charge and error ratio."""
+    with open(path, "w") as handle:
+        handle.write("charge capid exponent mantissa reconstructed error_ratio\n")
+        for pulse in slices:
+            if pulse["charge"] == 0:
+                continue
+            handle.write("%.6e %d %d %d %.6e %.5f\n" % (
+                pulse["charge"], pulse["capid"], pulse["exponent"], pulse["mantissa"],
+                reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"]),
+                error_ratio(constants, pulse)))
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: reconstruction.py PARAMETERS MODEL_RUN", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: reconstruction.py PARAMETERS MODEL_RUN [FOLDER]", file=sys.stderr)
         return 2
     parameters, program = argv[1], argv[2]
-    folder = os.path.dirname(program)
+    folder = argv[3] if len(argv) == 4 else os.path.dirname(program)
     charges_path = os.path.join(folder, "sweep_charges.txt")
     try:
         if not os.path.isfile(parameters):
@@ -155,6 +168,7 @@ def main(argv):
         transitions, slices = parse_run(run.stdout)
         constants = calibrate(transitions)
         ratio, pulse = worst_pulse(constants, slices)
+        write_sweep(os.path.join(folder, "sweep.txt"), constants, slices)
     except (InputError, OSError, subprocess.TimeoutExpired) as error:
         print("reconstruction: %s" % error, file=sys.stderr)
         return 1
