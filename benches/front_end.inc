@@ -208,5 +208,9 @@ cwrst2 rst2 vss 10f
 cwrst3 rst3 vss 10f
 
 * reference near its settled state
-.ic v(xbias.held)={vdd*2/3} v(xbias.xloop.amp)={vdd*2/3+0.06}
-+ v(xbias.xloop.gate)=0.52 v(xbias.diode)=0.54 v(xbias.mirror)=0.54
+* the values are tt's. a bench can measure its own corner in a short first run and pass
+* them back through these parameters before the run that it records.
+.param reference_held={vdd*2/3} reference_amp={vdd*2/3+0.06} reference_gate=0.52
++ reference_diode=0.54 reference_mirror=0.54
+.ic v(xbias.held)={reference_held} v(xbias.xloop.amp)={reference_amp}
++ v(xbias.xloop.gate)={reference_gate} v(xbias.diode)={reference_diode} v(xbias.mirror)={reference_mirror}
