@@ -4,22 +4,50 @@ carry of a 2 pC pulse into the next slice
 .include $ROOT/benches/front_end.inc
 
 * detector line
-* The reference starts from .ic near its settled state and needs up to 4 us to settle
-* at ss_cold, so slice 0 starts at 4.8 us, on CapID 0, and so does the record.
+* The warm start below hands the record a settled reference after 0.8 us, so slice 0
+* starts there, on CapID 0, and so does the record.
 * 0.1 and 0.2 pC set range 0's gain, then 2 pC carries into slice 11 on CapID 3
 iin line vss pwl(0 0
-+ 5202.5n 0 5203.5n 2u 5252.5n 2u 5253.5n 0
-+ 5502.5n 0 5503.5n 4u 5552.5n 4u 5553.5n 0
-+ 5802.5n 0 5803.5n 40u 5852.5n 40u 5853.5n 0)
++ 1202.5n 0 1203.5n 2u 1252.5n 2u 1253.5n 0
++ 1502.5n 0 1503.5n 4u 1552.5n 4u 1553.5n 0
++ 1802.5n 0 1803.5n 40u 1852.5n 40u 1853.5n 0)
 cline line vss 10p
 rline line in 50
 
 .control
 set num_threads=1
-save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
-tran 0.1n 6700n 0 2n
+option klu
+save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0) v(xbias.held) v(xbias.xloop.amp) v(xbias.xloop.gate) v(xbias.diode)
+
+* warm start
+* two short runs with an idle line measure the reference at this corner, and each
+* restarts the next from it. the mirror filter starts at the diode's mean, because on its
+* own it settles in about 1 us at ss_cold. reset puts the line's pulses back and the
+* header's options too, so klu is set again.
+foreach length 1.2u 0.8u
+  alter @iin[pwl] = [ 0 0 1u 0 ]
+  tran 0.1n $length 0 2n
+  let last = length(time) - 1
+  let window = $length - 0.4u
+  let first = mean(time lt window) * length(time)
+  let area = integ(v(xbias.diode))
+  let diode = (area[last] - area[first]) / (time[last] - time[first])
+  let held = v(xbias.held)[last]
+  let amp = v(xbias.xloop.amp)[last]
+  let gate = v(xbias.xloop.gate)[last]
+  alterparam reference_held = $&held
+  alterparam reference_amp = $&amp
+  alterparam reference_gate = $&gate
+  alterparam reference_diode = $&diode
+  alterparam reference_mirror = $&diode
+  reset
+  option klu
+end
+
+* record
+tran 0.1n 2560n 0 2n
 linearize v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
-let time = time - 4.8u
+let time = time - 800n
 set wr_singlescale
 set wr_vecnames
 wrdata carry.txt v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)

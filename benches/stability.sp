@@ -187,6 +187,7 @@ iload_copy_sink vdd y_copy_sink 3u
 
 .control
 set num_threads=1
+option klu
 set loops = ( reference booster_idle booster_full buffer_top buffer_floor copy_idle copy_source copy_sink )
 
 * voltage injection
