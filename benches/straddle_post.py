@@ -8,11 +8,11 @@ PERIOD = 100e-9
 READ_OFFSET = 249e-9
 RANGE = 2
 # aligned pulses that set range 2's gain, then the pulse centred on the boundary after FIRST_HALF
-ALIGNED = [(8, 1.0e-12), (11, 2.0e-12)]
-FIRST_HALF = 14
+ALIGNED = [(4, 1.0e-12), (7, 2.0e-12)]
+FIRST_HALF = 10
 STRADDLE_CHARGE = 2.0e-12
-EMPTY_BEFORE = 8
-EMPTY_AFTER = (17, 21)
+EMPTY_BEFORE = 4
+EMPTY_AFTER = (13, 17)
 COLUMNS = ["v(vdd)"] + [f"v(cap{RANGE}{c})" for c in range(4)]
 
 

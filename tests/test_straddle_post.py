@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -66,6 +67,21 @@ class Straddle(unittest.TestCase):
         data = record(1e-12, 1e-12)
         with self.assertRaises(ValueError):
             post.straddle_figures(data[: len(data) // 2])
+
+
+class StraddleDeck(unittest.TestCase):
+    def test_pulses_on_the_slices_read(self):
+        with open(os.path.join(ROOT, "benches", "straddle.sp")) as handle:
+            deck = handle.read()
+        start = float(re.search(r"let time = time - ([\d.]+)n", deck).group(1)) * 1e-9
+        source = re.search(r"iin line vss pwl\(0 0\n(.*?)\)", deck, re.S).group(1)
+        rises = [float(line.split()[1][:-1]) * 1e-9 - start for line in source.splitlines()]
+        slices = [s for s, _ in post.ALIGNED]
+        self.assertEqual(len(rises), len(slices) + 1)
+        for rise, slice_index in zip(rises, slices):
+            self.assertAlmostEqual(rise, slice_index * post.PERIOD + 2.5e-9, places=12)
+        # a 50 ns pulse centred 2.5 ns after the boundary, as the aligned ones start
+        self.assertAlmostEqual(rises[-1] + 25e-9, (post.FIRST_HALF + 1) * post.PERIOD + 2.5e-9, places=12)
 
 
 class StraddleRecord(unittest.TestCase):
