@@ -4,37 +4,65 @@ carry of aligned pulses from 50 fC to 9 pC
 .include $ROOT/benches/front_end.inc
 
 * detector line
-* The reference starts from .ic near its settled state and needs up to 4 us to settle
-* at ss_cold, so slice 0 starts at 4.8 us, on CapID 0, and so does the record.
+* The warm start below hands the record a settled reference after 0.8 us, so slice 0
+* starts there, on CapID 0, and so does the record.
 * each pulse is followed by the slice that it carries into and by one empty slice
 iin line vss pwl(0 0
-+ 5202.5n 0 5203.5n 1u 5252.5n 1u 5253.5n 0
-+ 5502.5n 0 5503.5n 2u 5552.5n 2u 5553.5n 0
-+ 5802.5n 0 5803.5n 4u 5852.5n 4u 5853.5n 0
-+ 6102.5n 0 6103.5n 6u 6152.5n 6u 6153.5n 0
-+ 6402.5n 0 6403.5n 8u 6452.5n 8u 6453.5n 0
-+ 6702.5n 0 6703.5n 10u 6752.5n 10u 6753.5n 0
-+ 7002.5n 0 7003.5n 12u 7052.5n 12u 7053.5n 0
-+ 7302.5n 0 7303.5n 14u 7352.5n 14u 7353.5n 0
-+ 7602.5n 0 7603.5n 16u 7652.5n 16u 7653.5n 0
-+ 7902.5n 0 7903.5n 20u 7952.5n 20u 7953.5n 0
-+ 8202.5n 0 8203.5n 24u 8252.5n 24u 8253.5n 0
-+ 8502.5n 0 8503.5n 30u 8552.5n 30u 8553.5n 0
-+ 8802.5n 0 8803.5n 40u 8852.5n 40u 8853.5n 0
-+ 9102.5n 0 9103.5n 80u 9152.5n 80u 9153.5n 0
-+ 9402.5n 0 9403.5n 180u 9452.5n 180u 9453.5n 0)
++ 1202.5n 0 1203.5n 1u 1252.5n 1u 1253.5n 0
++ 1502.5n 0 1503.5n 2u 1552.5n 2u 1553.5n 0
++ 1802.5n 0 1803.5n 4u 1852.5n 4u 1853.5n 0
++ 2102.5n 0 2103.5n 6u 2152.5n 6u 2153.5n 0
++ 2402.5n 0 2403.5n 8u 2452.5n 8u 2453.5n 0
++ 2702.5n 0 2703.5n 10u 2752.5n 10u 2753.5n 0
++ 3002.5n 0 3003.5n 12u 3052.5n 12u 3053.5n 0
++ 3302.5n 0 3303.5n 14u 3352.5n 14u 3353.5n 0
++ 3602.5n 0 3603.5n 16u 3652.5n 16u 3653.5n 0
++ 3902.5n 0 3903.5n 20u 3952.5n 20u 3953.5n 0
++ 4202.5n 0 4203.5n 24u 4252.5n 24u 4253.5n 0
++ 4502.5n 0 4503.5n 30u 4552.5n 30u 4553.5n 0
++ 4802.5n 0 4803.5n 40u 4852.5n 40u 4853.5n 0
++ 5102.5n 0 5103.5n 80u 5152.5n 80u 5153.5n 0
++ 5402.5n 0 5403.5n 180u 5452.5n 180u 5453.5n 0)
 cline line vss 10p
 rline line in 50
 
 .control
 set num_threads=1
-save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
-tran 0.1n 10400n 0 2n
-linearize v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
-let time = time - 4.8u
+option klu
+save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(xbias.held) v(xbias.xloop.amp) v(xbias.xloop.gate) v(xbias.diode)
+
+* warm start
+* two short runs with an idle line measure the reference at this corner, and each
+* restarts the next from it. the mirror filter starts at the diode's mean, because on its
+* own it settles in about 1 us at ss_cold. reset puts the line's pulses back and the
+* header's options too, so klu is set again.
+foreach length 1.2u 0.8u
+  alter @iin[pwl] = [ 0 0 1u 0 ]
+  tran 0.1n $length 0 2n
+  let last = length(time) - 1
+  let window = $length - 0.4u
+  let first = mean(time lt window) * length(time)
+  let area = integ(v(xbias.diode))
+  let diode = (area[last] - area[first]) / (time[last] - time[first])
+  let held = v(xbias.held)[last]
+  let amp = v(xbias.xloop.amp)[last]
+  let gate = v(xbias.xloop.gate)[last]
+  alterparam reference_held = $&held
+  alterparam reference_amp = $&amp
+  alterparam reference_gate = $&gate
+  alterparam reference_diode = $&diode
+  alterparam reference_mirror = $&diode
+  reset
+  option klu
+end
+
+* record
+tran 0.1n 6260n 0 2n
+linearize v(vdd) v(cap00) v(cap01) v(cap02) v(cap03)
+let time = time - 800n
 set wr_singlescale
 set wr_vecnames
-wrdata carry_sweep.txt v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0)
+wrdata carry_sweep.txt v(vdd) v(cap00) v(cap01) v(cap02) v(cap03)
 .endc
 
 .end

@@ -50,6 +50,7 @@ xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flas
 
 .control
 set num_threads=1
+option klu reltol=1e-3
 save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
 set worst = 0
 
@@ -57,6 +58,7 @@ foreach ramp 1 100
   if $ramp = 100
     alterparam tramp=100u
     reset
+    option klu reltol=1e-3
     tran 200n 105u
   else
     tran 10n 12u
