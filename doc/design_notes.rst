@@ -471,3 +471,63 @@ Straddling pulse
    by about 12 ns, so the first slice gets less than half. Both together read
    within 16 fC of 2 pC at tt, 23 fC at ss_cold and 6 fC at ff_hot, against
    half a bin plus 1 % (71, 77 and 67 fC).
+
+Block bench run time
+   The block benches took about 280 of the 400 CPU minutes of a CI run, most
+   of it in the front-end benches, whose capacitor rotation switches every node
+   every period. The benches spent 1.6 us (split) or 4.8 us (the others) of
+   that letting the trim DAC's reference settle from front_end.inc's .ic,
+   whose values are tt's. At ss_cold the follower gate settles 0.19 V below
+   its .ic and the mirror 39 mV above it, and at ff_hot 0.24 V above and
+   58 mV below. The loop settles in about 1.2 us, and the mirror filter then
+   follows with a time constant of about 0.5 us at tt and 0.8 us at ss_cold,
+   because the 70 kohm filter device drives the 1 pF capacitor and every sink
+   gate.
+
+   front_end.inc now takes its .ic values from parameters (reference_held,
+   reference_amp, reference_gate, reference_diode, reference_mirror), and
+   every front-end bench starts warm. It runs 1.2 us with the line idle, reads
+   held, amp and gate at the end of the run and the diode's mean over its
+   last 400 ns, and restarts from them with the mirror at the diode's mean.
+   The carry, carry sweep, straddle and linearity benches repeat this with a
+   0.8 us run and start slice 0 at 0.8 us of the recorded run. Range 0's
+   pedestal then moves by at most 0.25 mV between the carry bench's first and
+   last empty slices on each CapID, 1.2 us apart, at any corner (0.36 mV at
+   ss_cold before). The split bench starts warm once and records from 0.4 us,
+   one rotation after the restart, and its empty slices cancel the linear part
+   of what is left. reset loads the header's options again, so every bench
+   sets its options after each restart.
+
+   The split bench runs KLU with reltol 1e-3, because it integrates probe
+   currents over whole slices. The benches that read held drops run KLU with
+   the header's reltol of 1e-4. With 1e-3 the carry bench read 1.561 % at
+   ff_hot in place of 1.467 %, and with 3e-4 it read 1.455 %, so a looser
+   reltol moves held drops by a large share of that row's 0.03 % margin. The
+   straddle bench reads four empty slices ahead of its pulses in place of
+   eight. The stability bench runs its two ac sweeps with KLU, and the
+   start-up bench runs both supply ramps with KLU and reltol 1e-3, which is
+   far inside its 2 % criterion.
+
+   The figures below come from `signoff sim signoff/lipsplitcolumn.toml
+   BENCH --corner tt,ss_cold,ff_hot --samples 0` on the extracted core with
+   the other blocks as schematics, before and after the change. The carry
+   sweep's figures before are those of the CI run of 6048a88, and its CPU
+   time before is the idle-machine time at tt. The other CPU times are the
+   mean over the three corners on the shared machine.
+
+   ===========  =============  ================  ================  ================  ==========
+   Bench        Figure         tt                ss_cold           ff_hot            CPU s
+   ===========  =============  ================  ================  ================  ==========
+   split        error_pct      1.928 to 1.948    1.974 to 2.078    1.854 to 1.862    84 to 33
+   linearity    error_ratio    0.4949 to 0.495   0.6214 to 0.6224  0.7812 to 0.7812  333 to 195
+   carry        carry_pct      0.7845 to 0.7853  0.8686 to 0.8694  1.467 to 1.467    297 to 153
+   carry_sweep  carry_ratio    1.85 to 1.85      1.43 to 1.43      3.65 to 3.646     445 to 249
+   straddle     error_ratio    0.3178 to 0.317   0.3806 to 0.3831  0.1278 to 0.1291  292 to 161
+   startup      settle_us      4.875 to 4.880    5.976 to 5.970    4.281 to 4.279    146 to 67
+   stability    pm_deg, worst  64.90 to 64.90    66.00 to 66.00    63.99 to 63.99    42 to 35
+   ===========  =============  ================  ================  ================  ==========
+
+   Started from the old .ic with its first slice at 4.8 us, the split bench
+   reads 2.059 % at ss_cold (KLU, reltol 1e-3), so the warm start moves that
+   corner towards its settled value. Three mismatch samples at tt read
+   3.297, 1.203 and 2.716 % (3.248, 1.188 and 2.662 % before).
