@@ -4,8 +4,8 @@ carry of a 2 pC pulse into the next slice
 .include $ROOT/benches/front_end.inc
 
 * detector line
-* The warm start below hands the record a settled reference after 0.8 us, so slice 0
-* starts there, on CapID 0, and so does the record.
+* After the warm start below, the record starts 0.8 us into the run, on CapID 0, with
+* slice 0.
 * 0.1 and 0.2 pC set range 0's gain, then 2 pC carries into slice 11 on CapID 3
 iin line vss pwl(0 0
 + 1202.5n 0 1203.5n 2u 1252.5n 2u 1253.5n 0

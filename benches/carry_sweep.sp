@@ -4,8 +4,8 @@ carry of aligned pulses from 50 fC to 9 pC
 .include $ROOT/benches/front_end.inc
 
 * detector line
-* The warm start below hands the record a settled reference after 0.8 us, so slice 0
-* starts there, on CapID 0, and so does the record.
+* After the warm start below, the record starts 0.8 us into the run, on CapID 0, with
+* slice 0.
 * each pulse is followed by the slice that it carries into and by one empty slice
 iin line vss pwl(0 0
 + 1202.5n 0 1203.5n 1u 1252.5n 1u 1253.5n 0

@@ -4,8 +4,8 @@ five-point linearity of every range
 .include $ROOT/benches/front_end.inc
 
 * detector line
-* The warm start below hands the record a settled reference after 0.8 us, so slice 0
-* starts there, on CapID 0, and so does the record.
+* After the warm start below, the record starts 0.8 us into the run, on CapID 0, with
+* slice 0.
 iin line vss pwl(0 0
 + 1002.5n 0 1003.5n 0.405u 1052.5n 0.405u 1053.5n 0
 + 1102.5n 0 1103.5n 2.2275u 1152.5n 2.2275u 1153.5n 0
