@@ -268,8 +268,10 @@ while k lt 15
         * latches at the thresholds found so far
         let drop = drop - (linear[k] - bias)/slope
       else
-        * then steps of one width, doubled while the decision holds, halve a bracket
-        if code_tests = 1
+        * then steps of one width, doubled from the third while the decision holds,
+        * halve a bracket; under mismatch most latches sit one to two widths from the
+        * estimate, and the second single step closes them one test sooner
+        if code_tests lt 3
           let step = width
         else
           let step = 2*step

@@ -532,12 +532,17 @@ Block bench run time
    corner towards its settled value. Three mismatch samples at tt read
    3.297, 1.203 and 2.716 % (3.248, 1.188 and 2.662 % before).
 
-   The dnl bench is left as it is. Its search needs two one-period tests a
-   code to bracket each threshold within 0.04 LSB, and two more find the
-   preamp slope, so a nominal run takes 32 tests. Under mismatch a latch whose
-   offset lies more than one bracket from the estimate takes two more tests,
-   and two samples at tt took 46 and 48 tests of about 700 iterations each.
-   A bracket of 0.08 LSB would leave a DNL error of up to 0.08 LSB against the
-   0.16 LSB left at the worst sample. With reltol 1e-3 in place of 3e-4 the
-   nominal run at tt took 35 % fewer iterations (14 045 against 21 684), but
-   threshold 4 moved by 0.76 mV and the run read 0.043 LSB in place of 0.008.
+   The dnl bench needs two one-period tests a code to bracket each threshold
+   within 0.04 LSB, and two more find the preamp slope, so a nominal run
+   takes 32 tests of about 700 iterations each. Under mismatch a latch whose
+   offset lies more than one bracket from the estimate took two more tests,
+   because the second step was doubled, and two samples at tt took 46 and 48
+   tests. Most of those latches lie one to two brackets out, so the search
+   now doubles from the third step. The samples take 45 and 40 tests and
+   339 CPU s in place of 391 together, their thresholds move by at most
+   0.015 mV and their DNL stays at 0.2300 and 0.3253 LSB, and the nominal run
+   is unchanged (32 tests, 0.0083 LSB). A bracket of 0.08 LSB would leave a
+   DNL error of up to 0.08 LSB against the 0.16 LSB left at the worst sample
+   of the CI run. With reltol 1e-3 in place of 3e-4 the nominal run took 35 %
+   fewer iterations (14 045 against 21 684), but threshold 4 moved by 0.76 mV
+   and the run read 0.043 LSB in place of 0.008.
