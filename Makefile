@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/lipsplitcolumn.toml
 CROSSED := signoff/extra/crossings.toml
 CORNER ?= tt
-CHANNEL_LOG := build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log
+CHANNEL_LOG := build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/command.log
 CROSSINGS := ss_1v89_0c ss_1v71_85c ff_1v71_85c ff_1v89_0c ss_rc_low ff_rc_high tt_1v71_rc_low
 CROSSED_BENCHES := split linearity carry dnl range_trip stability startup
 comma := ,
@@ -10,10 +10,11 @@ space := $(subst ,, )
 
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
+MODEL_RUN := build/model/model_run
 
 .PHONY: all layout layout-plot channel plots range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
 
-all: $(COSIM) layout
+all: $(COSIM) $(MODEL_RUN) layout
 
 $(COSIM): rtl/channel_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
@@ -39,7 +40,7 @@ channel: all
 
 # transfer plot from the last make channel run
 plots:
-	python3 doc/plot_channel.py build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/post.log doc/channel_transfer.png
+	python3 doc/plot_channel.py $(CHANNEL_LOG) doc/channel_transfer.png
 
 # range comparator trip points against their taps, at every corner
 range-trip:
@@ -69,7 +70,6 @@ build/logic/channel_logic_tb: tests/logic/channel_logic_tb.sv $(RTL) model/chann
 	iverilog -g2012 -o $@ tests/logic/channel_logic_tb.sv model/channel_model.sv $(RTL)
 
 # model runs, from a parameter file in the format of channel_model's load task
-MODEL_RUN := build/model/model_run
 PARAMETERS ?= tests/cases/model_nominal.txt
 
 $(MODEL_RUN): model/model_run.sv model/channel_model.sv $(RTL)

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 + v(xdut.xbias.xloop.gate)=0.52 v(xdut.xbias.diode)=0.54 v(xdut.xbias.mirror)=0.54
 vclock clock 0 pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.05u 0 1.051u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.251u {vdd})
 rreset reset rst_n 1k
 
 * trim at 16, nominal
@@ -28,16 +28,16 @@ vtrim0 trim0 0 0
 
 * detector line
 isignal line 0 pwl(0 0
-+ {tslice+4.3000e-6} 0 {tslice+4.3010e-6} 0.4e-6 {tslice+4.3500e-6} 0.4e-6 {tslice+4.3510e-6} 0
-+ {tslice+4.4000e-6} 0 {tslice+4.4010e-6} 3e-6 {tslice+4.4500e-6} 3e-6 {tslice+4.4510e-6} 0
-+ {tslice+4.5000e-6} 0 {tslice+4.5010e-6} 6.2e-6 {tslice+4.5500e-6} 6.2e-6 {tslice+4.5510e-6} 0
-+ {tslice+4.6000e-6} 0 {tslice+4.6010e-6} 12e-6 {tslice+4.6500e-6} 12e-6 {tslice+4.6510e-6} 0
-+ {tslice+4.7000e-6} 0 {tslice+4.7010e-6} 30e-6 {tslice+4.7500e-6} 30e-6 {tslice+4.7510e-6} 0
-+ {tslice+4.8000e-6} 0 {tslice+4.8010e-6} 40e-6 {tslice+4.8500e-6} 40e-6 {tslice+4.8510e-6} 0
-+ {tslice+5.0000e-6} 0 {tslice+5.0010e-6} 64e-6 {tslice+5.0500e-6} 64e-6 {tslice+5.0510e-6} 0
-+ {tslice+5.1000e-6} 0 {tslice+5.1010e-6} 96e-6 {tslice+5.1500e-6} 96e-6 {tslice+5.1510e-6} 0
-+ {tslice+5.2000e-6} 0 {tslice+5.2010e-6} 120e-6 {tslice+5.2500e-6} 120e-6 {tslice+5.2510e-6} 0
-+ {tslice+5.3000e-6} 0 {tslice+5.3010e-6} 180e-6 {tslice+5.3500e-6} 180e-6 {tslice+5.3510e-6} 0)
++ {tslice+3.5000e-6} 0 {tslice+3.5010e-6} 0.4e-6 {tslice+3.5500e-6} 0.4e-6 {tslice+3.5510e-6} 0
++ {tslice+3.6000e-6} 0 {tslice+3.6010e-6} 3e-6 {tslice+3.6500e-6} 3e-6 {tslice+3.6510e-6} 0
++ {tslice+3.7000e-6} 0 {tslice+3.7010e-6} 6.2e-6 {tslice+3.7500e-6} 6.2e-6 {tslice+3.7510e-6} 0
++ {tslice+3.8000e-6} 0 {tslice+3.8010e-6} 12e-6 {tslice+3.8500e-6} 12e-6 {tslice+3.8510e-6} 0
++ {tslice+3.9000e-6} 0 {tslice+3.9010e-6} 30e-6 {tslice+3.9500e-6} 30e-6 {tslice+3.9510e-6} 0
++ {tslice+4.0000e-6} 0 {tslice+4.0010e-6} 40e-6 {tslice+4.0500e-6} 40e-6 {tslice+4.0510e-6} 0
++ {tslice+4.2000e-6} 0 {tslice+4.2010e-6} 64e-6 {tslice+4.2500e-6} 64e-6 {tslice+4.2510e-6} 0
++ {tslice+4.3000e-6} 0 {tslice+4.3010e-6} 96e-6 {tslice+4.3500e-6} 96e-6 {tslice+4.3510e-6} 0
++ {tslice+4.4000e-6} 0 {tslice+4.4010e-6} 120e-6 {tslice+4.4500e-6} 120e-6 {tslice+4.4510e-6} 0
++ {tslice+4.5000e-6} 0 {tslice+4.5010e-6} 180e-6 {tslice+4.5500e-6} 180e-6 {tslice+4.5510e-6} 0)
 cline line 0 10p
 rline line in 50
 
@@ -51,7 +51,7 @@ set wr_vecnames
 save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
 + v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
 option reltol=1e-3 klu
-tran 0.2n 5.9u 0 1n
+tran 0.2n 5.1u 0 1n
 wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
 + v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)
 + v(xdut.cap03) i(vdd)

@@ -7,7 +7,7 @@ import numpy as np
 
 PERIOD = 100e-9
 # first edge of the main sequence, after the counted start-up
-FIRST_EDGE = 3.9e-6
+FIRST_EDGE = 3.1e-6
 SAMPLE_DELAY = 50e-9
 PIPELINE = 3
 

@@ -116,7 +116,7 @@ Model run
 
 model/model_run.sv runs channel_logic with the model the way the channel deck
 runs the transistors. The clock rises at 0 and every 100 ns, rst_n is released
-at 1.05 us, and slice 0 starts at the edge at 3.9 us, on CapID 0, once the
+at 0.25 us, and slice 0 starts at the edge at 3.1 us, on CapID 0, once the
 counted start-up is over. Each slice's charge is injected 2 ns after its edge,
 and its code is read in the middle of the period three edges later. Slice k of
 a charge list is therefore slice k of the channel bench's main sequence. With

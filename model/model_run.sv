@@ -4,8 +4,8 @@ module model_run;
 
     // clock and reset as in the channel deck, and the first slice of the main sequence
     localparam realtime PERIOD = 100;
-    localparam realtime RESET_RELEASE = 1050;
-    localparam realtime FIRST_EDGE = 3900;
+    localparam realtime RESET_RELEASE = 250;
+    localparam realtime FIRST_EDGE = 3100;
     localparam int PIPELINE = 3;
     localparam int MAX_SLICES = 100000;
 
