@@ -1,0 +1,114 @@
+Model parameters
+================
+
+The real-number model (model/channel_model.sv) takes its transfer function from
+a parameter file that block simulations write at each corner. The model bench
+(`model` in signoff/lipsplitcolumn.toml, model/model_bench.py) first searches
+the pedestal trim, then runs the blocks at the code that it found and writes
+model_parameters.txt into its run folder. The channel bench can call the same
+runs at its nominal trim code 16 through `parameters.measure(folder, code=16)`
+in model/parameters.py, and `python3 model/parameters.py FOLDER --code N` does
+the same from the shell.
+
+Every simulation includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is
+the extracted layout wherever signoff has it, and runs on one thread with
+`option klu reltol=1e-3` in the front-end runs.
+
+Parameter file
+--------------
+
+Each line holds `name index index value`. Drops are in volts below vdd of the
+held integrating capacitor, before it shares charge with either sensing path.
+
+================  =========  ======  ==============================================
+Name              Indices    Unit    Meaning
+================  =========  ======  ==============================================
+gain              range, CapID  V/C  drop per unit of input charge
+pedestal          range, CapID  V    drop of an empty slice
+output_parasitic  range, 0   F       range output charge paid back per volt of step
+output_idle       range, 0   V       drop past which the range output follows
+input_carry       range, 0   --      share of the last slice's charge read again
+capacitance       range, 0   F       integrating node, from probe charge over drop
+clamp_drop        range, 0   V       deepest drop that the overload clamp allows
+range_threshold   range, 0   V       range comparator trip point
+flash_threshold   code, 0    V       flash threshold k+1
+================  =========  ======  ==============================================
+
+The carry into the next slice of a range is
+
+    output_parasitic * max(previous drop - output_idle, 0) / capacitance
+    + input_carry * gain * previous slice charge
+
+where the gain is that of the CapID that takes the carry. The second term has
+no counterpart in the model's first transfer function. It is needed because
+every range reads about 1 % of a pulse's charge back, with the opposite sign,
+in the next slice, while range 0's own output step gives the peak of the carry
+where range 0 just overloads. Without it the fit misses the carry at 9 pC by
+about 40 fC.
+
+Front-end run
+-------------
+
+One transient of benches/front_end.inc (core, integrator bank, trim DAC and the
+channel's sensing loads) at the trim code gives gain, pedestal, capacitance,
+carry and clamp. The record starts at 1.6 us, on CapID 0. Twenty 50 ns pulses
+through the 10 pF, 50 ohm line follow four empty slices, in groups of pulse,
+carry slice, pulse, carry slice and empty slice, so that each range is inside
+its window on every CapID once:
+
+=====  =======================
+Range  Pulse charges (pC)
+=====  =======================
+0      0.08, 0.15, 0.22, 0.29
+1      0.55, 0.70, 0.85, 1.00
+2      1.5, 1.8, 2.1, 2.4
+3      3.2, 3.8, 4.4, 5.0
+4      6.5, 7.3, 8.1, 9.0
+=====  =======================
+
+The held drop is read 101 ns after its slice starts, as the range comparator's
+switch closes. A pulse's signal is its drop less the pedestal of the same CapID,
+interpolated between the nearest empty slices, and the carry is read the same
+way in the slice after it. The pedestals in the file are those of the last empty
+slice of each CapID. A range that holds its drop within 10 mV over the three
+largest pulses is clamped, and a range that never clamps takes the mean of the
+others, because every range output has the same clamp device. The carry terms
+are fitted per range by least squares over all twenty pulses.
+
+The range comparator's path pulls the held drop a little towards its precharge
+level before the flash reads it. The same run gives that share from the drop
+read at 190 ns against the held drop on range 0.
+
+Thresholds
+----------
+
+The range thresholds come from benches/range_trip.sp, run with KLU and a
+bisection stopped at 0.3 mV, as the held drop at the end of its bisection. The
+flash thresholds come from benches/dnl.sp with its brackets closed at 0.25 LSB
+instead of 0.04 LSB. That search reads a threshold as the drop held before the
+flash connects, so each one is taken back through range 0's comparator path to
+a held drop. Ranges 0 to 3 have equal nodes, and range 4's node, twice as large,
+shares half as much, which moves its flash thresholds by up to about 2 mV
+(0.1 LSB).
+
+Both decks feed the flash, the range comparators and the tail of the trim DAC's
+window-top copy from plain current sinks instead of the trim DAC, because each
+one-period test restarts the run and the DAC's reference needs about 1 us to
+settle.
+
+Trim search
+-----------
+
+The search finds the trim code that puts range 0's pedestal, as the flash reads
+it, at the window floor (vdd/6). The flash's reading is the drop of the empty
+slice 249 ns after it starts, when the capacitor has shared its charge with both
+sensing paths. Bisection over the five trim bits, MSB first, keeps a bit while
+the pedestal stays at or below the floor. Of the code found and the next one,
+the one nearer the floor is taken, so the search makes five to six runs.
+
+The pedestal takes about 3 us to follow a trim change, so every code has its own
+transient from an operating point at that code and is read on the two slices
+that start at 0.8 and 0.9 us. The first code (16) is also read on the slices at
+2.0 and 2.1 us, and the ratio of its late to its early reading scales every early
+reading, because the reference, which
+the trim does not touch, is still settling.
