@@ -51,6 +51,45 @@ Front-end run
 
 One transient of benches/front_end.inc (core, integrator bank, trim DAC and the
 channel's sensing loads) at the trim code gives gain, pedestal, capacitance,
+carry and clamp. The reference starts near its settled state and still takes
+about 4 us to settle at ss_cold, so the record starts at 3.2 us, on CapID 0.
+Twenty 50 ns pulses through the 10 pF, 50 ohm line follow four empty slices, in
+groups of pulse, carry slice, pulse, carry slice and empty slice, so that each
+range is inside its window on every CapID once. The ranges come in falling
+order, which puts range 0's small signals, the most sensitive to a drifting
+pedestal, last.
+
+=====  ==============================================
+Name              Indices    Unit    Meaning
+================  =========  ======  ==============================================
+gain              range, CapID  V/C  drop per unit of input charge
+pedestal          range, CapID  V    drop of an empty slice
+output_parasitic  range, 0   F       range output charge paid back per volt of step
+output_idle       range, 0   V       drop past which the range output follows
+input_carry       range, 0   --      share of the last slice's charge read again
+capacitance       range, 0   F       integrating node, from probe charge over drop
+clamp_drop        range, 0   V       deepest drop that the overload clamp allows
+range_threshold   range, 0   V       range comparator trip point
+flash_threshold   code, 0    V       flash threshold k+1
+================  =========  ======  ==============================================
+
+The carry into the next slice of a range is
+
+    output_parasitic * max(previous drop - output_idle, 0) / capacitance
+    + input_carry * gain * previous slice charge
+
+where the gain is that of the CapID that takes the carry. The second term has
+no counterpart in the model's first transfer function. It is needed because
+every range reads about 1 % of a pulse's charge back, with the opposite sign,
+in the next slice, while range 0's own output step gives the peak of the carry
+where range 0 just overloads. Without it the fit misses the carry at 9 pC by
+about 40 fC.
+
+Front-end run
+-------------
+
+One transient of benches/front_end.inc (core, integrator bank, trim DAC and the
+channel's sensing loads) at the trim code gives gain, pedestal, capacitance,
 carry and clamp. The record starts at 1.6 us, on CapID 0. Twenty 50 ns pulses
 through the 10 pF, 50 ohm line follow four empty slices, in groups of pulse,
 carry slice, pulse, carry slice and empty slice, so that each range is inside
@@ -108,7 +147,9 @@ the one nearer the floor is taken, so the search makes five to six runs.
 
 The pedestal takes about 3 us to follow a trim change, so every code has its own
 transient from an operating point at that code and is read on the two slices
-that start at 0.8 and 0.9 us. The first code (16) is also read on the slices at
-2.0 and 2.1 us, and the ratio of its late to its early reading scales every early
-reading, because the reference, which
-the trim does not touch, is still settling.
+that start at 0.8 and 0.9 us. The reference, which the trim does not touch, is
+still settling then, so the first code (16) is also read on the slices at 4.4
+and 4.5 us. The held drop scales with the reference at every code, and the
+flash's reading is linear in the held drop, so a code's settled reading is the
+first code's settled reading plus the difference of their early readings, scaled
+by the first code's settled over early held drop.

@@ -18,7 +18,8 @@ def run(folder, environment=None):
 
     printed = {"trim_code": found["trim_code"],
                "trim_pedestal_mv": found["trim_pedestal"] * 1e3,
-               "trim_floor_mv": found["floor"] * 1e3}
+               "trim_floor_mv": found["floor"] * 1e3,
+               "trim_drift_pct": (found["drift"] - 1) * 100}
     printed.update(parameters.figures(values))
 
     spent = parameters.cpu_seconds

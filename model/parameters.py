@@ -29,8 +29,10 @@ TIMEOUT = 3600
 # CPU seconds of each simulation, by deck name
 cpu_seconds = {}
 
-# record start; the reference starts from .ic near its settled state
-SETTLE = 1.6e-6
+# record start; the reference starts from .ic near its settled state and takes about
+# 4 us to settle at ss_cold, so the ranges come in falling order and range 0's small
+# signals, the most sensitive to a drifting pedestal, come last
+SETTLE = 3.2e-6
 
 # drop of a slice as the range comparators take it, just before their switch closes;
 # after their sharing and before the flash mux's; as the flash reads it
@@ -43,13 +45,14 @@ WINDOW_START = 2e-9
 
 # pulse charges, four a range, each range's on the four CapIDs; the schedule repeats
 # pulse, carry slice, pulse, carry slice, empty slice
-PULSE_CHARGES = [
-    0.08e-12, 0.15e-12, 0.22e-12, 0.29e-12,
-    0.55e-12, 0.70e-12, 0.85e-12, 1.00e-12,
-    1.5e-12, 1.8e-12, 2.1e-12, 2.4e-12,
-    3.2e-12, 3.8e-12, 4.4e-12, 5.0e-12,
-    6.5e-12, 7.3e-12, 8.1e-12, 9.0e-12,
+WINDOW_CHARGES = [
+    [0.08e-12, 0.15e-12, 0.22e-12, 0.29e-12],
+    [0.55e-12, 0.70e-12, 0.85e-12, 1.00e-12],
+    [1.5e-12, 1.8e-12, 2.1e-12, 2.4e-12],
+    [3.2e-12, 3.8e-12, 4.4e-12, 5.0e-12],
+    [6.5e-12, 7.3e-12, 8.1e-12, 9.0e-12],
 ]
+PULSE_CHARGES = [charge for r in reversed(range(5)) for charge in WINDOW_CHARGES[r]]
 LEADING_EMPTY = 4
 TRAILING_EMPTY = 3
 
@@ -86,7 +89,10 @@ def empty_slices():
 
 
 def window_range(charge):
-    return PULSE_CHARGES.index(charge) // 4
+    for r, charges in enumerate(WINDOW_CHARGES):
+        if charge in charges:
+            return r
+    raise ValueError(f"no range window holds {charge:.3g} C")
 
 
 def pulse_source(charges, first_slice_time):
@@ -585,7 +591,7 @@ def figures(values):
     return result
 
 
-def measure(folder, environment=None, code=NOMINAL_CODE, log=None):
+def measure(folder, environment=None, code=NOMINAL_CODE):
     """Run the three block simulations in FOLDER and return the model's parameters."""
     environment = corner_environment(environment)
     os.makedirs(folder, exist_ok=True)

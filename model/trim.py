@@ -16,11 +16,14 @@ TOP_CODE = 2 ** BITS - 1
 FIRST_TRIAL = 2 ** (BITS - 1)
 
 # The pedestal takes about 3 us to follow a trim change (a time constant near 0.7 us at
-# tt), so every code gets its own run from an operating point at that code. Each code
-# is read early, on two slices, and scaled by the ratio of the late to the early read of
-# the first code, because the reference, which no code touches, is still drifting then.
+# tt), so every code gets its own run from an operating point at that code, read early.
+# The reference, which no code touches, is still settling then (about 4 us at
+# ss_cold), so the first code also runs on until it has settled. The held drop scales
+# with the reference at any code, and the flash's reading is linear in the held drop,
+# so a code's early reading above the first code's, scaled by the first code's held
+# drop settled over early, adds to the first code's settled reading.
 EARLY_SLICES = [8, 9]
-LATE_SLICES = [20, 21]
+SETTLED_SLICES = [44, 45]
 
 
 def floor_drop(vdd):
@@ -30,26 +33,37 @@ def floor_drop(vdd):
 
 def read_lines(slices, label):
     lines = []
-    for k, s in enumerate(slices):
-        time = s * blocks.PERIOD + blocks.READ_FLASH
-        lines.append(f"meas tran {label}{k} find v(cap0{s % blocks.CAPIDS}) at={time * 1e9:.1f}n")
-    mean = " + ".join(f"{label}{k}" for k in range(len(slices)))
-    lines += [f"let {label}_pedestal = v(vdd)[0] - ({mean})/{len(slices)}", f"print {label}_pedestal"]
+    for kind, offset in (("held", blocks.READ_HELD), ("seen", blocks.READ_FLASH)):
+        names = []
+        for k, s in enumerate(slices):
+            time = s * blocks.PERIOD + offset
+            names.append(f"{label}_{kind}{k}")
+            lines.append(f"meas tran {names[-1]} find v(cap0{s % blocks.CAPIDS}) at={time * 1e9:.1f}n")
+        lines += [f"let {label}_{kind} = v(vdd)[0] - ({' + '.join(names)})/{len(slices)}",
+                  f"print {label}_{kind}"]
     return lines
 
 
-def trim_deck(environment, code, late):
-    slices = EARLY_SLICES + (LATE_SLICES if late else [])
+def trim_deck(environment, code, settled):
+    slices = EARLY_SLICES + (SETTLED_SLICES if settled else [])
     stop = max(slices) * blocks.PERIOD + blocks.READ_FLASH + 1e-9
     lines = [blocks.front_end(code), "* detector line, no signal", "cline line vss 10p", "rline line in 50",
              ".control", "set num_threads=1", "option klu reltol=1e-3",
              "save v(vdd) " + " ".join(f"v(cap0{c})" for c in range(blocks.CAPIDS)),
              f"tran 0.1n {stop * 1e9:.1f}n 0 2n"]
     lines += read_lines(EARLY_SLICES, "early")
-    if late:
-        lines += read_lines(LATE_SLICES, "late")
+    if settled:
+        lines += read_lines(SETTLED_SLICES, "settled")
     lines += [".endc", ".end"]
     return blocks.deck(f"range 0 pedestal at trim code {code}", environment, "\n".join(lines))
+
+
+def settled_reading(first, early_seen):
+    """Flash reading of a settled code from its early reading and the first code's four reads."""
+    if not 0 < first["early_held"] < first["settled_held"] * 2:
+        raise blocks.SimulationError(f"held pedestal of {first['early_held']:.3f} V early in the first run")
+    scale = first["settled_held"] / first["early_held"]
+    return first["settled_seen"] + scale * (early_seen - first["early_seen"])
 
 
 def bisect(read, target):
@@ -74,24 +88,23 @@ def search(folder, environment=None):
     os.makedirs(folder, exist_ok=True)
     target = floor_drop(float(environment["SIGNOFF_VDD"]))
 
-    log = blocks.run_ngspice(folder, f"trim{FIRST_TRIAL}", trim_deck(environment, FIRST_TRIAL, late=True))
-    first = blocks.printed_values(log, ["early_pedestal", "late_pedestal"])
-    if not 0 < first["early_pedestal"] < 1:
-        raise blocks.SimulationError(f"pedestal of {first['early_pedestal']:.3f} V at code {FIRST_TRIAL}")
-    drift = first["late_pedestal"] / first["early_pedestal"]
-    reads = {FIRST_TRIAL: first["late_pedestal"]}
+    log = blocks.run_ngspice(folder, f"trim{FIRST_TRIAL}", trim_deck(environment, FIRST_TRIAL, settled=True))
+    first = blocks.printed_values(log, ["early_held", "early_seen", "settled_held", "settled_seen"])
+    reads = {FIRST_TRIAL: first["settled_seen"]}
     order = [FIRST_TRIAL]
 
     def read(code):
         if code not in reads:
-            log = blocks.run_ngspice(folder, f"trim{code}", trim_deck(environment, code, late=False))
-            reads[code] = blocks.printed_values(log, ["early_pedestal"])["early_pedestal"] * drift
+            log = blocks.run_ngspice(folder, f"trim{code}", trim_deck(environment, code, settled=False))
+            early_seen = blocks.printed_values(log, ["early_seen"])["early_seen"]
+            reads[code] = settled_reading(first, early_seen)
             order.append(code)
         return reads[code]
 
     code, pedestal = bisect(read, target)
     if len(reads) > 2 and not monotonic(reads):
         raise blocks.SimulationError("pedestal does not rise with the trim code")
+    drift = first["settled_held"] / first["early_held"]
     return {"trim_code": code, "trim_pedestal": pedestal, "floor": target, "drift": drift,
             "reads": [(c, reads[c]) for c in order]}
 

@@ -72,8 +72,14 @@ def synthetic_record():
 class Schedule(unittest.TestCase):
     def test_every_range_on_every_capid(self):
         for r in range(5):
-            capids = {parameters.pulse_slice(4 * r + k) % 4 for k in range(4)}
+            capids = {parameters.pulse_slice(k) % 4 for k, q in enumerate(parameters.PULSE_CHARGES)
+                      if parameters.window_range(q) == r}
             self.assertEqual(capids, {0, 1, 2, 3})
+
+    def test_range_zero_last(self):
+        self.assertEqual(parameters.window_range(parameters.PULSE_CHARGES[-1]), 0)
+        self.assertEqual(parameters.window_range(0.08e-12), 0)
+        self.assertEqual(parameters.window_range(9e-12), 4)
 
     def test_empty_slices_follow_no_pulse(self):
         pulses = {parameters.pulse_slice(k) for k in range(len(parameters.PULSE_CHARGES))}
