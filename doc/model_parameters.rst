@@ -146,10 +146,10 @@ the pedestal stays at or below the floor. Of the code found and the next one,
 the one nearer the floor is taken, so the search makes five to six runs.
 
 The pedestal takes about 3 us to follow a trim change, so every code has its own
-transient from an operating point at that code and is read on the two slices
-that start at 0.8 and 0.9 us. The reference, which the trim does not touch, is
-still settling then, so the first code (16) is also read on the slices at 4.4
-and 4.5 us. The held drop scales with the reference at every code, and the
-flash's reading is linear in the held drop, so a code's settled reading is the
-first code's settled reading plus the difference of their early readings, scaled
-by the first code's settled over early held drop.
+transient from an operating point at that code. The reference, which the trim
+does not touch, needs about 4 us to settle from the .ic of front_end.inc at
+ss_cold. The first code (16) is therefore read on the slices that start at 4.4
+and 4.5 us, and its reference voltages at 4.6 us, a clock edge, replace the .ic
+of every other run, which is read on the slices that start at 0.8 and 0.9 us. A
+run of code 16 from those voltages reads 0.5 mV above the settled reading at
+ss_cold.

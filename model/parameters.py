@@ -141,10 +141,23 @@ def trim_lines(code, sources=False):
     return "\n".join(lines)
 
 
-def front_end(code, sources=False):
-    """benches/front_end.inc with its trim set and its block includes left to the netlist."""
+# reference nodes that front_end.inc starts from .ic
+REFERENCE_NODES = ["xbias.held", "xbias.xloop.amp", "xbias.xloop.gate", "xbias.diode", "xbias.mirror"]
+
+
+def front_end(code, sources=False, start=None):
+    """benches/front_end.inc with its trim set and its block includes left to the netlist.
+
+    start maps reference nodes to the voltages that replace the .ic of the file.
+    """
     with open(os.path.join(ROOT, "benches", "front_end.inc")) as handle:
         text = handle.read()
+    if start is not None:
+        initial = re.compile(r"^\.ic v\(xbias\.held\).*\n\+ .*$", re.MULTILINE)
+        if len(initial.findall(text)) != 1 or sorted(start) != sorted(REFERENCE_NODES):
+            raise SimulationError("front_end.inc: reference .ic not found")
+        line = ".ic " + " ".join(f"v({node})={start[node]:.6f}" for node in REFERENCE_NODES)
+        text = initial.sub(line, text)
     trim = re.compile(r"^rtrim[0-4] .*$", re.MULTILINE)
     if len(trim.findall(text)) != 5:
         raise SimulationError("front_end.inc: trim lines not found")

@@ -16,12 +16,11 @@ TOP_CODE = 2 ** BITS - 1
 FIRST_TRIAL = 2 ** (BITS - 1)
 
 # The pedestal takes about 3 us to follow a trim change (a time constant near 0.7 us at
-# tt), so every code gets its own run from an operating point at that code, read early.
-# The reference, which no code touches, is still settling then (about 4 us at
-# ss_cold), so the first code also runs on until it has settled. The held drop scales
-# with the reference at any code, and the flash's reading is linear in the held drop,
-# so a code's early reading above the first code's, scaled by the first code's held
-# drop settled over early, adds to the first code's settled reading.
+# tt), so every code gets its own run from an operating point at that code. The
+# reference, which no code touches, needs about 4 us to settle at ss_cold from the .ic
+# of front_end.inc, so the first code runs on until it has settled, and the other runs
+# start from its reference voltages and are read early. A run of the first code from
+# those voltages reads 0.5 mV above its own settled reading at ss_cold.
 EARLY_SLICES = [8, 9]
 SETTLED_SLICES = [44, 45]
 
@@ -44,26 +43,31 @@ def read_lines(slices, label):
     return lines
 
 
-def trim_deck(environment, code, settled):
+def reference_name(node):
+    return "reference_" + node.replace("xbias.", "").replace(".", "_")
+
+
+def trim_deck(environment, code, start=None):
+    """Deck of one code; with no start it also reads the settled pedestal and reference."""
+    settled = start is None
     slices = EARLY_SLICES + (SETTLED_SLICES if settled else [])
     stop = max(slices) * blocks.PERIOD + blocks.READ_FLASH + 1e-9
-    lines = [blocks.front_end(code), "* detector line, no signal", "cline line vss 10p", "rline line in 50",
-             ".control", "set num_threads=1", "option klu reltol=1e-3",
-             "save v(vdd) " + " ".join(f"v(cap0{c})" for c in range(blocks.CAPIDS)),
-             f"tran 0.1n {stop * 1e9:.1f}n 0 2n"]
+    saved = ["v(vdd)"] + [f"v(cap0{c})" for c in range(blocks.CAPIDS)]
+    if settled:
+        saved += [f"v({node})" for node in blocks.REFERENCE_NODES]
+    lines = [blocks.front_end(code, start=start), "* detector line, no signal", "cline line vss 10p",
+             "rline line in 50", ".control", "set num_threads=1", "option klu reltol=1e-3",
+             "save " + " ".join(saved), f"tran 0.1n {stop * 1e9:.1f}n 0 2n"]
     lines += read_lines(EARLY_SLICES, "early")
     if settled:
         lines += read_lines(SETTLED_SLICES, "settled")
+        # at a clock edge, the phase of time zero, because the reference ripples with the clock
+        time = (SETTLED_SLICES[-1] + 1) * blocks.PERIOD
+        for node in blocks.REFERENCE_NODES:
+            lines += [f"meas tran {reference_name(node)} find v({node}) at={time * 1e9:.1f}n",
+                      f"print {reference_name(node)}"]
     lines += [".endc", ".end"]
     return blocks.deck(f"range 0 pedestal at trim code {code}", environment, "\n".join(lines))
-
-
-def settled_reading(first, early_seen):
-    """Flash reading of a settled code from its early reading and the first code's four reads."""
-    if not 0 < first["early_held"] < first["settled_held"] * 2:
-        raise blocks.SimulationError(f"held pedestal of {first['early_held']:.3f} V early in the first run")
-    scale = first["settled_held"] / first["early_held"]
-    return first["settled_seen"] + scale * (early_seen - first["early_seen"])
 
 
 def bisect(read, target):
@@ -88,16 +92,20 @@ def search(folder, environment=None):
     os.makedirs(folder, exist_ok=True)
     target = floor_drop(float(environment["SIGNOFF_VDD"]))
 
-    log = blocks.run_ngspice(folder, f"trim{FIRST_TRIAL}", trim_deck(environment, FIRST_TRIAL, settled=True))
-    first = blocks.printed_values(log, ["early_held", "early_seen", "settled_held", "settled_seen"])
+    log = blocks.run_ngspice(folder, f"trim{FIRST_TRIAL}", trim_deck(environment, FIRST_TRIAL))
+    first = blocks.printed_values(log, ["early_held", "settled_held", "settled_seen"])
+    if not 0 < first["settled_held"] < 1:
+        raise blocks.SimulationError(f"held pedestal of {first['settled_held']:.3f} V at code {FIRST_TRIAL}")
+    names = [reference_name(node) for node in blocks.REFERENCE_NODES]
+    reference = blocks.printed_values(log, names)
+    start = {node: reference[name] for node, name in zip(blocks.REFERENCE_NODES, names)}
     reads = {FIRST_TRIAL: first["settled_seen"]}
     order = [FIRST_TRIAL]
 
     def read(code):
         if code not in reads:
-            log = blocks.run_ngspice(folder, f"trim{code}", trim_deck(environment, code, settled=False))
-            early_seen = blocks.printed_values(log, ["early_seen"])["early_seen"]
-            reads[code] = settled_reading(first, early_seen)
+            log = blocks.run_ngspice(folder, f"trim{code}", trim_deck(environment, code, start))
+            reads[code] = blocks.printed_values(log, ["early_seen"])["early_seen"]
             order.append(code)
         return reads[code]
 

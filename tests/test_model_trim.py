@@ -49,32 +49,15 @@ class Bisection(unittest.TestCase):
         self.assertAlmostEqual(trim.floor_drop(1.8), 0.3)
 
 
-class Drift(unittest.TestCase):
-    # held drop 0.20 early and 0.25 settled; the flash reads 0.92 of it plus 0.048
-    first = {"early_held": 0.20, "settled_held": 0.25, "early_seen": 0.232, "settled_seen": 0.278}
-
-    def test_known_answer(self):
-        early_seen = 0.92 * 0.22 + 0.048
-        self.assertAlmostEqual(trim.settled_reading(self.first, early_seen), 0.92 * 0.275 + 0.048)
-
-    def test_below_first_code(self):
-        early_seen = 0.92 * 0.18 + 0.048
-        self.assertAlmostEqual(trim.settled_reading(self.first, early_seen), 0.92 * 0.225 + 0.048)
-
-    def test_no_pedestal_fails(self):
-        first = dict(self.first, early_held=0.0)
-        with self.assertRaises(parameters.SimulationError):
-            trim.settled_reading(first, 0.25)
-
-
 class Deck(unittest.TestCase):
     def test_reads(self):
         with tempfile.TemporaryDirectory() as folder:
             header = os.path.join(folder, "header.spice")
             open(header, "w").close()
             environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header, "SIGNOFF_VDD": "1.8"}
-            early = trim.trim_deck(environment, 21, settled=False)
-            both = trim.trim_deck(environment, 16, settled=True)
+            start = {node: 0.5 + k * 0.01 for k, node in enumerate(parameters.REFERENCE_NODES)}
+            early = trim.trim_deck(environment, 21, start)
+            both = trim.trim_deck(environment, 16)
         self.assertIn("rtrim0 logic_high trim0 200", early)
         self.assertIn("rtrim2 logic_high trim2 200", early)
         self.assertIn("rtrim1 vss trim1 200", early)
@@ -83,6 +66,10 @@ class Deck(unittest.TestCase):
         self.assertNotIn("settled_seen", early)
         self.assertIn("print settled_seen", both)
         self.assertIn("print settled_held", both)
+        self.assertIn(".ic v(xbias.held)=0.500000 v(xbias.xloop.amp)=0.510000", early)
+        self.assertNotIn("vdd*2/3", early)
+        self.assertIn("vdd*2/3", both)
+        self.assertIn("print reference_xloop_gate", both)
         self.assertNotIn("iin", early)
 
     def test_missing_corner(self):
