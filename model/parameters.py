@@ -360,22 +360,30 @@ def front_end_parameters(record):
             entry["carry"].append(record.drop(r, s + 1) - interpolated(pedestal_held[r], s + 1))
         pulses.append(entry)
 
-    # gains from the pulse that puts each range in its window on each CapID
+    # gains, one a range: the four window pulses fall on the four CapIDs, so one point a
+    # CapID cannot tell a CapID's gain from the range's compression across its window
+    # (2 to 3 % at ss_cold), and the CapIDs are equal circuits
     capacitance = []
+    result["window_gains"] = []
     for r in range(RANGES):
-        estimates = []
+        charges, signals, estimates, capids = [], [], [], set()
         for entry in pulses:
             if window_range(entry["charge"]) != r:
                 continue
             if entry["drop"][r] > LINEAR_TOP:
                 raise SimulationError(f"range {r} leaves its window at {entry['charge'] * 1e12:.2f} pC")
-            gain = entry["signal"][r] / entry["charge"]
-            if gain <= 0:
-                raise SimulationError(f"range {r} shows no gain")
-            result["gain"][r][entry["slice"] % CAPIDS] = gain
+            charges.append(entry["charge"])
+            signals.append(entry["signal"][r])
             estimates.append(entry["collected"][r] / entry["signal"][r])
-        if len(estimates) != CAPIDS:
+            capids.add(entry["slice"] % CAPIDS)
+        if len(capids) != CAPIDS:
             raise SimulationError(f"range {r} lacks a window pulse on some CapID")
+        charges = np.array(charges)
+        gain = float(np.dot(signals, charges) / np.dot(charges, charges))
+        if gain <= 0:
+            raise SimulationError(f"range {r} shows no gain")
+        result["gain"][r] = [gain] * CAPIDS
+        result["window_gains"].append([s / q for s, q in zip(signals, charges)])
         capacitance.append(float(np.mean(estimates)))
         if not 0.5 < capacitance[r] / DRAWN_CAPACITANCE[r] < 2:
             raise SimulationError(f"range {r}: capacitance {capacitance[r]:.3g} F is not plausible")
@@ -572,8 +580,8 @@ def figures(values):
     for r in range(RANGES):
         result[f"gain_{r}_v_per_pc"] = float(np.mean(values["gain"][r])) * 1e-12
     for r in range(RANGES):
-        row = values["gain"][r]
-        result[f"gain_{r}_capid_spread_pct"] = (max(row) - min(row)) / float(np.mean(row)) * 100
+        row = values["window_gains"][r]
+        result[f"gain_{r}_window_spread_pct"] = (max(row) - min(row)) / float(np.mean(row)) * 100
     for r in range(RANGES):
         result[f"pedestal_{r}_mv"] = float(np.mean(values["pedestal"][r])) * 1e3
     result["pedestal_0_capid_spread_mv"] = (max(values["pedestal"][0]) - min(values["pedestal"][0])) * 1e3

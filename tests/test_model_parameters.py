@@ -14,7 +14,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
 SHARE = [8 / 18, 4 / 18, 2 / 18, 1 / 18, 1 / 18]
 CAPACITANCE = [0.62e-12, 0.61e-12, 0.60e-12, 0.59e-12, 1.18e-12]
-CAPID_SCALE = [1.0, 1.01, 0.99, 1.005]
+COMPRESSION = 0.02
 PEDESTAL_0 = [0.260, 0.261, 0.262, 0.259]
 CLAMP = 0.8
 PARASITIC = 20e-15
@@ -25,7 +25,13 @@ RANGE_LEVEL = 0.61
 
 
 def true_gain(r, c):
-    return SHARE[r] / CAPACITANCE[r] * CAPID_SCALE[c]
+    return SHARE[r] / CAPACITANCE[r]
+
+
+def compressed(r, c, charge):
+    """Signal drop, compressed by COMPRESSION at 0.3 V."""
+    signal = true_gain(r, c) * charge
+    return signal * (1 - COMPRESSION * signal / 0.3)
 
 
 def true_pedestal(r, c):
@@ -39,7 +45,7 @@ def held_drops():
     for s in range(parameters.slice_count()):
         c = s % 4
         for r in range(5):
-            drop = true_pedestal(r, c) + true_gain(r, c) * charge.get(s, 0.0)
+            drop = true_pedestal(r, c) + compressed(r, c, charge.get(s, 0.0))
             if s > 0:
                 drop += PARASITIC * max(drops[s - 1, r] - IDLE, 0) / CAPACITANCE[r]
                 drop += INPUT_CARRY * true_gain(r, c) * charge.get(s - 1, 0.0)
@@ -101,8 +107,19 @@ class FrontEnd(unittest.TestCase):
 
     def test_gain(self):
         for r in range(5):
+            charges = np.array(parameters.WINDOW_CHARGES[r])
+            signals = np.array([compressed(r, 0, q) for q in charges])
+            expected = np.dot(signals, charges) / np.dot(charges, charges)
             for c in range(4):
-                self.assertAlmostEqual(self.values["gain"][r][c] / true_gain(r, c), 1, delta=0.002)
+                self.assertAlmostEqual(self.values["gain"][r][c] / expected, 1, delta=0.002)
+            self.assertLess(self.values["gain"][r][0], true_gain(r, 0))
+            self.assertGreater(self.values["gain"][r][0], true_gain(r, 0) * (1 - COMPRESSION * 2))
+
+    def test_window_spread(self):
+        figures = parameters.figures(dict(self.values, range_threshold=[0.61] * 5,
+                                          flash_threshold=[0.3 + 0.02 * k for k in range(15)]))
+        self.assertGreater(figures["gain_0_window_spread_pct"], 0.5)
+        self.assertLess(figures["gain_0_window_spread_pct"], 2 * COMPRESSION * 100)
 
     def test_pedestal(self):
         for r in range(5):
@@ -132,10 +149,14 @@ class FrontEnd(unittest.TestCase):
 
     def test_split_ratio(self):
         ratios = parameters.split_ratios(self.values["gain"])
-        expected = [true_gain(r, 0) / true_gain(r + 1, 0) for r in range(4)]
-        for ratio, value in zip(ratios, expected):
-            self.assertAlmostEqual(ratio, value, delta=0.01)
-        self.assertAlmostEqual(ratios[3], 2 * CAPACITANCE[4] / CAPACITANCE[3] / 2, delta=0.01)
+        gains = []
+        for r in range(5):
+            charges = np.array(parameters.WINDOW_CHARGES[r])
+            signals = np.array([compressed(r, 0, q) for q in charges])
+            gains.append(np.dot(signals, charges) / np.dot(charges, charges))
+        for r, ratio in enumerate(ratios):
+            self.assertAlmostEqual(ratio, gains[r] / gains[r + 1], delta=0.005)
+        self.assertAlmostEqual(ratios[0], 2 * CAPACITANCE[1] / CAPACITANCE[0], delta=0.05)
 
     def test_missing_time_fails(self):
         record = synthetic_record()

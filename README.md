@@ -90,6 +90,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, vers
 | rtl/channel_logic.sv | phase rings, CapID counter, start-up count, priority encoder, thermometer decoder, output registers |
 | rtl/channel_cosim.sv | the vector wrapper that ngspice's d_cosim binds |
 | model/channel_model.sv | real-number model of the analog channel |
+| model/parameters.py, model/trim.py, model/model_bench.py | the model's parameters from block runs, the pedestal trim search and the model bench that runs both (doc/model_parameters.rst) |
 | benches/ | ngspice testbenches and their post-processing |
 | flow/ | the stock OpenROAD flow for the logic, its slack check and the count of switch lines not driven straight from a flop |
 | signoff/ | the channel and core configurations, the locked limits and the pending list; signoff/extra/crossings.toml holds the crossed corners and the power-up run, outside CI |
