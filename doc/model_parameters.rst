@@ -20,19 +20,19 @@ Parameter file
 Each line holds `name index index value`. Drops are in volts below vdd of the
 held integrating capacitor, before it shares charge with either sensing path.
 
-================  =========  ======  ==============================================
-Name              Indices    Unit    Meaning
-================  =========  ======  ==============================================
-gain              range, CapID  V/C  drop per unit of input charge
-pedestal          range, CapID  V    drop of an empty slice
-output_parasitic  range, 0   F       range output charge paid back per volt of step
-output_idle       range, 0   V       drop past which the range output follows
-input_carry       range, 0   --      share of the last slice's charge read again
-capacitance       range, 0   F       integrating node, from probe charge over drop
-clamp_drop        range, 0   V       deepest drop that the overload clamp allows
-range_threshold   range, 0   V       range comparator trip point
-flash_threshold   code, 0    V       flash threshold k+1
-================  =========  ======  ==============================================
+================  ============  ====  ============================================
+Name              Indices       Unit  Meaning
+================  ============  ====  ============================================
+gain              range, CapID  V/C   drop per unit of input charge
+pedestal          range, CapID  V     drop of an empty slice
+output_parasitic  range, 0      F     range output charge paid back per volt of step
+output_idle       range, 0      V     drop past which the range output follows
+input_carry       range, 0            share of the last slice's charge read again
+capacitance       range, 0      F     integrating node, from probe charge over drop
+clamp_drop        range, 0      V     deepest drop that the overload clamp allows
+range_threshold   range, 0      V     range comparator trip point
+flash_threshold   code, 0       V     flash threshold k+1
+================  ============  ====  ============================================
 
 The carry into the next slice of a range is
 
@@ -59,42 +59,6 @@ range is inside its window on every CapID once. The ranges come in falling
 order, which puts range 0's small signals, the most sensitive to a drifting
 pedestal, last.
 
-=====  ==============================================
-Name              Indices    Unit    Meaning
-================  =========  ======  ==============================================
-gain              range, CapID  V/C  drop per unit of input charge
-pedestal          range, CapID  V    drop of an empty slice
-output_parasitic  range, 0   F       range output charge paid back per volt of step
-output_idle       range, 0   V       drop past which the range output follows
-input_carry       range, 0   --      share of the last slice's charge read again
-capacitance       range, 0   F       integrating node, from probe charge over drop
-clamp_drop        range, 0   V       deepest drop that the overload clamp allows
-range_threshold   range, 0   V       range comparator trip point
-flash_threshold   code, 0    V       flash threshold k+1
-================  =========  ======  ==============================================
-
-The carry into the next slice of a range is
-
-    output_parasitic * max(previous drop - output_idle, 0) / capacitance
-    + input_carry * gain * previous slice charge
-
-where the gain is that of the CapID that takes the carry. The second term has
-no counterpart in the model's first transfer function. It is needed because
-every range reads about 1 % of a pulse's charge back, with the opposite sign,
-in the next slice, while range 0's own output step gives the peak of the carry
-where range 0 just overloads. Without it the fit misses the carry at 9 pC by
-about 40 fC.
-
-Front-end run
--------------
-
-One transient of benches/front_end.inc (core, integrator bank, trim DAC and the
-channel's sensing loads) at the trim code gives gain, pedestal, capacitance,
-carry and clamp. The record starts at 1.6 us, on CapID 0. Twenty 50 ns pulses
-through the 10 pF, 50 ohm line follow four empty slices, in groups of pulse,
-carry slice, pulse, carry slice and empty slice, so that each range is inside
-its window on every CapID once:
-
 =====  =======================
 Range  Pulse charges (pC)
 =====  =======================
@@ -109,10 +73,16 @@ The held drop is read 101 ns after its slice starts, as the range comparator's
 switch closes. A pulse's signal is its drop less the pedestal of the same CapID,
 interpolated between the nearest empty slices, and the carry is read the same
 way in the slice after it. The pedestals in the file are those of the last empty
-slice of each CapID. A range that holds its drop within 10 mV over the three
-largest pulses is clamped, and a range that never clamps takes the mean of the
-others, because every range output has the same clamp device. The carry terms
-are fitted per range by least squares over all twenty pulses.
+slice of each CapID. The gain of a range is the least-squares slope through zero
+of its four window signals against charge, and every CapID of the range gets it.
+With one point a CapID, a CapID's own gain can't be told apart from the range's
+compression across its window (2 to 3 % at ss_cold), and the four CapIDs are
+equal circuits whose pedestals agree within 0.3 mV.
+
+A range that holds its drop within 10 mV over the three largest pulses is
+clamped, and a range that never clamps takes the mean of the others, because
+every range output has the same clamp device. The carry terms are fitted per
+range by least squares over all twenty pulses.
 
 The range comparator's path pulls the held drop a little towards its precharge
 level before the flash reads it. The same run gives that share from the drop

@@ -289,18 +289,24 @@ def interpolated(values, slice_index):
     return values[s0] + (values[s1] - values[s0]) * (slice_index - s0) / (s1 - s0)
 
 
-def fit_carry(previous, read_charge, carry, capacitance):
+def fit_carry(previous, read_charge, carry, capacitance, hinge=True):
     """output_parasitic, output_idle and input_carry of one range, least squares over a grid of idle drops.
 
     The model's carry is parasitic * max(previous - idle, 0) / capacitance plus
     input_carry times the drop that the previous slice's charge gives on this slice's
-    CapID (read_charge, gain times charge).
+    CapID (read_charge, gain times charge). With no hinge, the parasitic is zero and
+    the idle drop is the deepest previous drop.
     """
     previous = np.asarray(previous, dtype=float)
     read_charge = np.asarray(read_charge, dtype=float)
     carry = np.asarray(carry, dtype=float)
     if len(previous) < 3 or not len(previous) == len(read_charge) == len(carry):
         raise ValueError("carry fit needs three points or more")
+    if not hinge:
+        norm = float(np.dot(read_charge, read_charge))
+        if norm == 0.0:
+            raise ValueError("carry fit has no charge")
+        return 0.0, float(previous.max()), float(np.dot(read_charge, carry)) / norm
     best = None
     for idle in np.arange(0.0, previous.max(), 0.001):
         step = np.maximum(previous - idle, 0.0) / capacitance
@@ -412,7 +418,10 @@ def front_end_parameters(record):
         previous = [min(e["drop"][r], result["clamp_drop"][r]) for e in pulses]
         read_charge = [result["gain"][r][(e["slice"] + 1) % CAPIDS] * e["charge"] for e in pulses]
         carry = [e["carry"][r] for e in pulses]
-        parasitic, idle, input_carry = fit_carry(previous, read_charge, carry, capacitance[r])
+        # a range that never leaves its window has no output step to fit, and a hinge
+        # there only trades against the charge term
+        hinge = max(e["drop"][r] for e in pulses) > LINEAR_TOP
+        parasitic, idle, input_carry = fit_carry(previous, read_charge, carry, capacitance[r], hinge)
         result["output_parasitic"].append(parasitic)
         result["output_idle"].append(idle)
         result["input_carry"].append(input_carry)

@@ -136,6 +136,7 @@ class FrontEnd(unittest.TestCase):
             self.assertAlmostEqual(self.values["clamp_drop"][r], CLAMP, delta=1e-3)
 
     def test_carry(self):
+        self.assertEqual(self.values["output_parasitic"][4], 0.0)
         for r in range(3):
             self.assertAlmostEqual(self.values["output_parasitic"][r] / PARASITIC, 1, delta=0.1)
             self.assertAlmostEqual(self.values["output_idle"][r], IDLE, delta=0.01)
@@ -184,6 +185,14 @@ class CarryFit(unittest.TestCase):
         parasitic, idle, _ = parameters.fit_carry(previous, read, carry, 0.6e-12)
         self.assertAlmostEqual(parasitic / -15e-15, 1, delta=0.05)
         self.assertAlmostEqual(idle, 0.6, delta=0.01)
+
+    def test_without_hinge(self):
+        previous = np.linspace(0.2, 0.45, 13)
+        read = np.linspace(0.01, 0.5, 13)
+        parasitic, idle, input_carry = parameters.fit_carry(previous, read, -0.01 * read, 1.2e-12, hinge=False)
+        self.assertEqual(parasitic, 0.0)
+        self.assertAlmostEqual(idle, 0.45)
+        self.assertAlmostEqual(input_carry, -0.01)
 
     def test_too_few_points(self):
         with self.assertRaises(ValueError):
