@@ -123,3 +123,45 @@ and 4.5 us, and its reference voltages at 4.6 us, a clock edge, replace the .ic
 of every other run, which is read on the slices that start at 0.8 and 0.9 us. A
 run of code 16 from those voltages reads 0.5 mV above the settled reading at
 ss_cold.
+
+Results
+-------
+
+The figures below come from `signoff sim signoff/lipsplitcolumn.toml model
+--corner tt,ss_cold,ff_hot -j 1 --samples 0` at commit a824a16, with the
+extracted core and the other blocks as schematics. Drops are held drops unless
+the flash's reading is named.
+
+==========================================  ======  =======  ======
+Figure                                      tt      ss_cold  ff_hot
+==========================================  ======  =======  ======
+trim code                                   19      21       16
+range 0 pedestal, flash's reading (mV)      297.7   283.9    317.7
+window floor (mV)                           300.0   285.0    315.0
+same, from the parameter run (mV)           297.7   284.2    317.7
+gain, range 0 (V/pC)                        0.7655  0.6746   0.8403
+split ratio 0/1 of the gains                2.029   2.111    1.961
+split ratio 3/4 of the gains                2.077   2.125    2.047
+pedestal, range 0 (mV)                      271.0   260.0    287.5
+capacitance, range 0 (pF)                   0.584   0.667    0.517
+worst carry fit, input-referred (fC)        5.8     6.2      10.7
+measured carry peak, range 0 (fC)           25.7    22.3     41.5
+clamp drop, range 0 (mV)                    827.8   819.6    832.8
+range threshold, ranges 0 to 3 (mV)         611.4   580.0    644.4
+first and last flash threshold (mV)         287.5   271.3    306.5
+                                            572.3   536.9    598.9
+CPU time, trim search (s)                   134     127      137
+CPU time, parameter runs (s)                269     305      264
+==========================================  ======  =======  ======
+
+The split ratios here are ratios of drop per unit charge, so they hold the
+capacitance ratio of the two nodes as well as the splitter's. The split row of
+the specification is judged by the split bench.
+
+Test inputs
+-----------
+
+tests/cases/model_parameters_tt.txt, model_parameters_ss_cold.txt and
+model_parameters_ff_hot.txt are the parameter files of that run, copied
+unchanged, because the file format has no comment lines. They are test inputs
+for the model, not reference results.
