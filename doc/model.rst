@@ -16,14 +16,17 @@ held drop (volts below vdd)
 
 .. code-block:: text
 
-   held = pedestal[r][c] + gain[r][c] * Q + carry
+   held = pedestal[r][c] + gain[r][c] * Q + carry + reread
    carry = output_parasitic[r] * max(previous - output_idle[r], 0) / capacitance[r]
+   reread = input_carry[r] * gain[r][c] * previous_charge
    held = min(held, clamp_drop[r])
 
-where Q is the slice's input charge and `previous` is the held drop of the
-same range in the slice before. The carry is the charge that the next
-capacitor pays back when the range output has followed an overloaded
-capacitor below its idle level.
+where Q is the slice's input charge, `previous` is the held drop of the same
+range in the slice before and `previous_charge` is that slice's charge. The
+carry is the charge that the next capacitor pays back when the range output
+has followed an overloaded capacitor below its idle level. The reread is the
+share of the last slice's charge that the input line and the splitter give to
+the next slice, about -0.7 to -1.2 % in the block runs of every corner.
 
 In the compare period the range is above the window when
 `held > range_threshold[r]`, and the logic takes the first range that is not.
@@ -71,6 +74,10 @@ at one corner, after the pedestal trim.
      - range, 0
      - V
      - 0.45
+   * - input_carry
+     - range, 0
+     - 1
+     - 0
    * - capacitance
      - range, 0
      - F
@@ -91,6 +98,9 @@ at one corner, after the pedestal trim.
      - 0-14, 0
      - V
      - vdd/6 + (k + 1) vdd/96
+
+The block runs of the model bench (doc/model_parameters.rst) give
+thresholds as held drops and write a sensing_capacitance of 0.
 
 The nominal range 0 pedestal puts the seen drop with no signal at the window
 floor (vdd/6), which is what the trim aims at. These values give the same
@@ -172,6 +182,14 @@ comparators' offsets.
 A code (r, m) reconstructs to `(m + 0.5 - pedestal) / gain`, and the bin of
 range r is `1 / gain`.
 
+The top code of ranges 0 to 3 is ended by the range comparator, not by the
+ladder, and the range comparators trip 11 to 20 mV of held drop above the
+ladder's window top in the block runs of the three corners, so that code is
+1.9 to 2.3 ladder steps wide. The same search therefore finds, for each of
+these ranges and CapIDs, the least charge that reaches mantissa 15 and the
+least charge that the next range takes. Code (r, 15) reconstructs to the
+middle of those two charges, and its bin is their difference.
+
 Reconstruction sweep
 --------------------
 
@@ -185,7 +203,10 @@ slices, so the pulses fall on CapIDs 1, 0, 3 and 2 in turn. The figure is
    recon_ratio = max |reconstructed - Q| / max(bin(r) / 2 + 0.01 Q, bin(0))
 
 over the pulses, where r is the range that the pulse chose and both bins are
-those of the pulse's CapID. The script prints the constants of every range
+those of the pulse's CapID. bin(r) is the bin of the code that the pulse
+read, so the top code of ranges 0 to 3 counts its calibrated width. The script
+also prints recon_ratio_ladder_bin, the same ratio with the ladder step as
+the bin of every code, which the top codes' width sets above 1. The script prints the constants of every range
 and CapID, the worst pulse and the CPU seconds of the run.
 
 Agreement with the transistors

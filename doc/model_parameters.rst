@@ -93,8 +93,9 @@ Thresholds
 
 The range thresholds come from benches/range_trip.sp, run with KLU and a
 bisection stopped at 0.3 mV, as the held drop at the end of its bisection. The
-flash thresholds come from benches/dnl.sp with its brackets closed at 0.25 LSB
-instead of 0.04 LSB. That search reads a threshold as the drop held before the
+flash thresholds come from benches/dnl.sp with its own brackets of 0.04 LSB.
+Brackets of 0.25 LSB saved little time and read as up to 0.24 LSB of DNL,
+which the calibrated reconstruction counted as error. That search reads a threshold as the drop held before the
 flash connects, so each one is taken back through range 0's comparator path to
 a held drop. Ranges 0 to 3 have equal nodes, and range 4's node, twice as large,
 shares half as much, which moves its flash thresholds by up to about 2 mV

@@ -19,6 +19,7 @@ SHAPES = {
     "pedestal": (RANGES, CAPIDS),
     "output_parasitic": (RANGES, 1),
     "output_idle": (RANGES, 1),
+    "input_carry": (RANGES, 1),
     "capacitance": (RANGES, 1),
     "clamp_drop": (RANGES, 1),
     "sensing_capacitance": (RANGES, 1),

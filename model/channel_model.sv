@@ -18,6 +18,7 @@ module channel_model (
     real pedestal [0:4][0:3];
     real output_parasitic [0:4];
     real output_idle [0:4];
+    real input_carry [0:4];
     real capacitance [0:4];
     real clamp_drop [0:4];
     real sensing_capacitance [0:4];
@@ -26,7 +27,7 @@ module channel_model (
 
     real drop [0:4][0:3];
     real last_drop [0:4];
-    real slice_charge;
+    real slice_charge, last_charge;
     logic [3:0] integrating, resetting;
 
     // The two unit-sized diodes from the unit gates to the input take 2 of 18 shares.
@@ -49,6 +50,7 @@ module channel_model (
             capacitance[r] = drawn(r);
             output_parasitic[r] = 15e-15;
             output_idle[r] = 0.45;
+            input_carry[r] = 0.0;
             clamp_drop[r] = 1.0;
             sensing_capacitance[r] = 50e-15;
             range_threshold[r] = VDD / 3;
@@ -62,6 +64,7 @@ module channel_model (
         for (int k = 0; k < 15; k++)
             flash_threshold[k] = VDD / 6 + (k + 1) * VDD / 6 / 16;
         slice_charge = 0.0;
+        last_charge = 0.0;
         above = '0;
         therm = '0;
         integrating = '0;
@@ -90,6 +93,8 @@ module channel_model (
                 output_parasitic[first] = value;
             else if (name == "output_idle")
                 output_idle[first] = value;
+            else if (name == "input_carry")
+                input_carry[first] = value;
             else if (name == "capacitance")
                 capacitance[first] = value;
             else if (name == "clamp_drop")
@@ -121,6 +126,7 @@ module channel_model (
         for (int r = 0; r < 5; r++) begin
             $fdisplay(handle, "output_parasitic %0d 0 %.9e", r, output_parasitic[r]);
             $fdisplay(handle, "output_idle %0d 0 %.9e", r, output_idle[r]);
+            $fdisplay(handle, "input_carry %0d 0 %.9e", r, input_carry[r]);
             $fdisplay(handle, "capacitance %0d 0 %.9e", r, capacitance[r]);
             $fdisplay(handle, "clamp_drop %0d 0 %.9e", r, clamp_drop[r]);
             $fdisplay(handle, "sensing_capacitance %0d 0 %.9e", r, sensing_capacitance[r]);
@@ -138,12 +144,15 @@ module channel_model (
 
     // transfer function of one range and CapID over one slice
     // The range output follows its capacitor down once the drop passes the idle level,
-    // and the next capacitor pays back that output step as carry.
-    function automatic real held_drop(input int r, input int c, input real charge, input real previous);
+    // and the next capacitor pays back that output step as carry. A share of the last
+    // slice's charge is read again through the input line and the splitter.
+    function automatic real held_drop(input int r, input int c, input real charge, input real previous,
+                                      input real previous_charge);
         real held;
         held = pedestal[r][c];
         held += gain[r][c] * charge;
         held += output_parasitic[r] * (previous > output_idle[r] ? previous - output_idle[r] : 0.0) / capacitance[r];
+        held += input_carry[r] * gain[r][c] * previous_charge;
         held = held < clamp_drop[r] ? held : clamp_drop[r];
         return held;
     endfunction
@@ -184,9 +193,10 @@ module channel_model (
                     drop[r][c] = 0.0;
             if (integrating[c]) begin
                 for (int r = 0; r < 5; r++)
-                    drop[r][c] = held_drop(r, c, slice_charge, last_drop[r]);
+                    drop[r][c] = held_drop(r, c, slice_charge, last_drop[r], last_charge);
                 for (int r = 0; r < 5; r++)
                     last_drop[r] = drop[r][c];
+                last_charge = slice_charge;
             end
         end
         slice_charge = 0.0;

@@ -6,7 +6,10 @@ import subprocess
 import sys
 
 import parameters
+import reconstruction
 import trim
+
+MODEL_RUN = os.path.join(parameters.ROOT, "build", "model", "model_run")
 
 PARAMETER_FILE = "model_parameters.txt"
 
@@ -41,7 +44,9 @@ def main():
         return 1
     for name, value in printed.items():
         print(f"{name} = {value:.5g}")
-    return 0
+
+    # calibration and reconstruction sweep through the model with these parameters
+    return reconstruction.main(["reconstruction.py", os.path.join(folder, PARAMETER_FILE), MODEL_RUN, folder])
 
 
 if __name__ == "__main__":

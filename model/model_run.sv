@@ -163,6 +163,10 @@ module model_run;
                 for (int c = 0; c < 4; c++) begin
                     transition(r, LOW_MANTISSA, c);
                     transition(r, HIGH_MANTISSA, c);
+                    if (r < 4) begin
+                        transition(r, 15, c);
+                        transition(r + 1, 0, c);
+                    end
                 end
 
         // the list starts on CapID 0, so slice k of the list is slice k of the channel bench

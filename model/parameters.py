@@ -61,9 +61,10 @@ CLAMP_FLAT = 0.01
 # no useful drop above this; the int switch leaves saturation past the window top
 LINEAR_TOP = 0.62
 
-# coarser searches than the benches' own, to save CPU: flash brackets of 0.25 LSB in
-# place of 0.04, and range bisection to 0.3 mV in place of 0.04 mV
-FLASH_WIDTH_LSB = 0.25
+# the flash brackets close at the dnl bench's 0.04 LSB, because a coarser bracket reads
+# as DNL in the calibrated reconstruction; the range bisection stops at 0.3 mV in place
+# of 0.04 mV to save CPU
+FLASH_WIDTH_LSB = 0.04
 RANGE_STEPS = 7
 LADDER_UNITS = 96
 
@@ -562,6 +563,9 @@ def parameter_lines(values):
                  "range_threshold"):
         for r in range(RANGES):
             lines.append(f"{name} {r} 0 {values[name][r]:.6e}")
+    # the thresholds are held drops, so the model shares nothing before its comparators
+    for r in range(RANGES):
+        lines.append(f"sensing_capacitance {r} 0 0")
     for k in range(FLASH_CODES):
         lines.append(f"flash_threshold {k} 0 {values['flash_threshold'][k]:.6e}")
     return lines

@@ -102,25 +102,59 @@ def calibrate(transitions):
     return constants
 
 
+def top_codes(transitions):
+    """Centre and width of the top code of ranges 0 to 3 and every CapID, where it occurs.
+
+    The range comparator, not the ladder, ends the top code, so its width comes from
+    the charge at which it starts and the charge at which the next range takes over.
+    """
+    centres = {}
+    for r in range(RANGES - 1):
+        for c in range(CAPIDS):
+            if (r, c, 15) not in transitions or (r + 1, c, 0) not in transitions:
+                raise InputError("range %d, CapID %d: no top-code or hand-over transition" % (r, c))
+            start, below, above = transitions[(r, c, 15)]
+            handover, before, after = transitions[(r + 1, c, 0)]
+            if below != (r, 14) or above != (r, 15) or before != (r, 15):
+                continue
+            if after[0] != r + 1 or not handover > start:
+                raise InputError("range %d, CapID %d: hand-over at %g C after the top code at %g C"
+                                 % (r, c, handover, start))
+            centres[(r, c)] = ((start + handover) / 2, handover - start)
+    return centres
+
+
 def bin_charge(constants, exponent, capid):
     return 1 / constants[(exponent, capid)][0]
 
 
-def reconstruct(constants, capid, exponent, mantissa):
+def reconstruct(constants, capid, exponent, mantissa, tops=None):
     """Charge at the centre of the code's bin."""
+    if mantissa == 15 and exponent < RANGES - 1 and tops is not None:
+        if (exponent, capid) not in tops:
+            raise InputError("range %d, CapID %d: top code read but never calibrated" % (exponent, capid))
+        return tops[(exponent, capid)][0]
     gain, pedestal = constants[(exponent, capid)]
     return (mantissa + 0.5 - pedestal) / gain
 
 
-def error_ratio(constants, pulse):
+def error_ratio(constants, pulse, tops=None, own_bin=True):
+    """Error over half the bin plus 1 % of the charge, or over one range 0 bin.
+
+    The bin is the code's own: the top code of ranges 0 to 3 ends at the range
+    comparator's trip and is as wide as its calibration finds it. With own_bin false
+    every code counts the ladder's step.
+    """
     exponent, capid, charge = pulse["exponent"], pulse["capid"], pulse["charge"]
-    error = reconstruct(constants, capid, exponent, pulse["mantissa"]) - charge
-    allowed = max(bin_charge(constants, exponent, capid) / 2 + 0.01 * charge,
-                  bin_charge(constants, 0, capid))
+    error = reconstruct(constants, capid, exponent, pulse["mantissa"], tops) - charge
+    width = bin_charge(constants, exponent, capid)
+    if own_bin and tops is not None and pulse["mantissa"] == 15 and (exponent, capid) in tops:
+        width = tops[(exponent, capid)][1]
+    allowed = max(width / 2 + 0.01 * charge, bin_charge(constants, 0, capid))
     return abs(error) / allowed
 
 
-def worst_pulse(constants, slices):
+def worst_pulse(constants, slices, tops=None, own_bin=True):
     """Worst error ratio over the pulses, with its pulse."""
     worst = None
     for pulse in slices:
@@ -128,7 +162,7 @@ def worst_pulse(constants, slices):
             continue
         if not pulse["valid"] or pulse["exponent"] >= RANGES:
             raise InputError("slice %d has no valid code" % pulse["index"])
-        ratio = error_ratio(constants, pulse)
+        ratio = error_ratio(constants, pulse, tops, own_bin)
         if worst is None or ratio > worst[0]:
             worst = (ratio, pulse)
     if worst is None:
@@ -136,7 +170,7 @@ def worst_pulse(constants, slices):
     return worst
 
 
-def write_sweep(path, constants, slices):
+def write_sweep(path, constants, slices, tops=None):
     """Every pulse of the sweep with its code, reconstructed charge and error ratio."""
     with open(path, "w") as handle:
         handle.write("charge capid exponent mantissa reconstructed error_ratio\n")
@@ -145,8 +179,8 @@ def write_sweep(path, constants, slices):
                 continue
             handle.write("%.6e %d %d %d %.6e %.5f\n" % (
                 pulse["charge"], pulse["capid"], pulse["exponent"], pulse["mantissa"],
-                reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"]),
-                error_ratio(constants, pulse)))
+                reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"], tops),
+                error_ratio(constants, pulse, tops)))
 
 
 def main(argv):
@@ -167,8 +201,10 @@ def main(argv):
             raise InputError("the model run failed: %s" % (run.stderr or run.stdout).strip()[-400:])
         transitions, slices = parse_run(run.stdout)
         constants = calibrate(transitions)
-        ratio, pulse = worst_pulse(constants, slices)
-        write_sweep(os.path.join(folder, "sweep.txt"), constants, slices)
+        tops = top_codes(transitions)
+        ratio, pulse = worst_pulse(constants, slices, tops)
+        ladder_ratio, ladder_pulse = worst_pulse(constants, slices, tops, own_bin=False)
+        write_sweep(os.path.join(folder, "sweep.txt"), constants, slices, tops)
     except (InputError, OSError, subprocess.TimeoutExpired) as error:
         print("reconstruction: %s" % error, file=sys.stderr)
         return 1
@@ -178,9 +214,13 @@ def main(argv):
         print("%5d  %5d  %15.4f  %16.4f  %8.2f" % (r, c, gain * 1e-12, pedestal, 1e15 / gain))
     print("worst pulse: %.2f fC on range %d, CapID %d, code %d, reconstructed %.2f fC" % (
         pulse["charge"] * 1e15, pulse["exponent"], pulse["capid"], pulse["mantissa"],
-        reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"]) * 1e15))
+        reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"], tops) * 1e15))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("run_cpu_s = %.3f" % (usage.ru_utime + usage.ru_stime))
+    for (r, c), (centre, width) in sorted(tops.items()):
+        print("top code of range %d, CapID %d: centre %.2f fC, width %.2f fC, %.2f ladder steps" % (
+            r, c, centre * 1e15, width * 1e15, width / bin_charge(constants, r, c)))
+    print("recon_ratio_ladder_bin = %.6g" % ladder_ratio)
     print("recon_ratio = %.6g" % ratio)
     return 0
 

@@ -228,7 +228,7 @@ class Thresholds(unittest.TestCase):
 
     def flash_rows(self):
         lsb = 1.8 / 96
-        return [(0.29 + k * lsb, 0.29 + k * lsb - 0.002, 0.29 + k * lsb + 0.002) for k in range(15)]
+        return [(0.29 + k * lsb, 0.29 + k * lsb - 0.0003, 0.29 + k * lsb + 0.0003) for k in range(15)]
 
     def test_flash_file(self):
         with tempfile.TemporaryDirectory() as folder:

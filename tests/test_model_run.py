@@ -82,7 +82,9 @@ class ModelRun(unittest.TestCase):
             self.assertEqual(recon.main(["reconstruction.py", parameters, self.program]), 0)
         lines = output.getvalue().splitlines()
         self.assertTrue(lines[-1].startswith("recon_ratio = "))
-        return float(lines[-1].split()[-1]), lines[-3]
+        worst = [line for line in lines if line.startswith("worst pulse")]
+        self.assertEqual(len(worst), 1)
+        return float(lines[-1].split()[-1]), worst[0]
 
     def test_sweep_of_the_nominal_model(self):
         # a noiseless model misses by at most half a bin: 25.9 fC at 482 fC on range 1

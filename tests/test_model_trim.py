@@ -67,7 +67,9 @@ class Deck(unittest.TestCase):
         self.assertIn("print settled_seen", both)
         self.assertIn("print settled_held", both)
         self.assertIn(".ic v(xbias.held)=0.500000 v(xbias.xloop.amp)=0.510000", early)
-        self.assertNotIn("vdd*2/3", early)
+        initial = [line for line in early.splitlines() if line.startswith(".ic")]
+        self.assertEqual(len(initial), 1)
+        self.assertNotIn("{", initial[0])
         self.assertIn("vdd*2/3", both)
         self.assertIn("print reference_xloop_gate", both)
         self.assertNotIn("iin", early)

@@ -45,6 +45,50 @@ class Sweep(unittest.TestCase):
         self.assertEqual(sorted(k % 4 for k in pulses), [0, 1, 2, 3])
 
 
+def with_top_codes(found, start_codes=15.0, handover_codes=17.0):
+    """Top code of ranges 0 to 3 from start_codes to handover_codes of each range's gain."""
+    for r in range(4):
+        for c in range(4):
+            start = (start_codes - PEDESTALS[r]) / GAINS[r]
+            handover = (handover_codes - PEDESTALS[r]) / GAINS[r]
+            found[(r, c, 15)] = (start, (r, 14), (r, 15))
+            found[(r + 1, c, 0)] = (handover, (r, 15), (r + 1, 3))
+    return found
+
+
+class TopCode(unittest.TestCase):
+    def test_centre_and_width(self):
+        found = with_top_codes(transitions_for(GAINS, PEDESTALS))
+        tops = recon.top_codes(found)
+        constants = recon.calibrate(found)
+        # range 1: code 15 from 1150 to 1250 fC, two 50 fC steps
+        centre, width = tops[(1, 2)]
+        self.assertAlmostEqual(centre, 1.2e-12, delta=1e-21)
+        self.assertAlmostEqual(width, 100e-15, delta=1e-21)
+        self.assertAlmostEqual(recon.reconstruct(constants, 2, 1, 15, tops), 1.2e-12, delta=1e-21)
+        # 1240 fC misses by 40 fC: own bin allows 50 + 12.4 fC, a ladder step 25 + 12.4 fC
+        near_top = pulse(1.24e-12, 2, 1, 15)
+        self.assertAlmostEqual(recon.error_ratio(constants, near_top, tops), 40 / 62.4, delta=1e-6)
+        self.assertAlmostEqual(recon.error_ratio(constants, near_top, tops, own_bin=False), 40 / 37.4,
+                               delta=1e-6)
+
+    def test_missing_or_inverted_transitions_fail(self):
+        found = with_top_codes(transitions_for(GAINS, PEDESTALS))
+        del found[(3, 1, 0)]
+        with self.assertRaises(recon.InputError):
+            recon.top_codes(found)
+        inverted = with_top_codes(transitions_for(GAINS, PEDESTALS), 15.0, 14.5)
+        with self.assertRaises(recon.InputError):
+            recon.top_codes(inverted)
+
+    def test_top_code_without_calibration_fails(self):
+        found = with_top_codes(transitions_for(GAINS, PEDESTALS))
+        found[(2, 0, 0)] = (found[(2, 0, 0)][0], (1, 14), (2, 0))
+        tops = recon.top_codes(found)
+        with self.assertRaises(recon.InputError):
+            recon.reconstruct(recon.calibrate(found), 0, 1, 15, tops)
+
+
 class Calibration(unittest.TestCase):
     def test_two_transitions_give_gain_and_pedestal(self):
         found = transitions_for(GAINS, PEDESTALS)
