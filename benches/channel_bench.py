@@ -85,7 +85,8 @@ def main():
         return 1
 
     model = agreement.read_table(model_table)
-    for k, word in enumerate(model):
+    for k in sorted(model):
+        word = model[k]
         print("model slice %d: capid %d  code (%d, %2d)" % (k, word["capid"], word["exponent"], word["mantissa"]))
     for k, reason in found:
         print("pulse %d disagrees: %s" % (k, reason))

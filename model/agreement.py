@@ -164,9 +164,13 @@ def disagreements(parameters, charges, transistors, model):
         difference = (decode(parameters, capid, ours["exponent"], ours["mantissa"])
                       - decode(parameters, capid, theirs["exponent"], theirs["mantissa"]))
         margin = min(abs(charge - boundary) for boundary in boundaries(parameters, capid))
-        # codes one step apart in one range decode exactly one bin apart, so rounding
-        # must not count them
-        if abs(difference) > step * (1 + 1e-9):
+        # within one range the bin is a code step, since measured thresholds leave
+        # neighbouring codes' centres up to a code's DNL more than a mean step apart
+        if ours["exponent"] == theirs["exponent"]:
+            if abs(ours["mantissa"] - theirs["mantissa"]) > 1:
+                found.append((k, "codes %d steps apart on range %d" % (
+                    abs(ours["mantissa"] - theirs["mantissa"]), coarser)))
+        elif abs(difference) > step * (1 + 1e-9):
             found.append((k, "decoded %.1f fC apart, bin %.1f fC" % (difference * 1e15, step * 1e15)))
         elif ours["exponent"] != theirs["exponent"] and margin > step:
             found.append((k, "ranges differ %.1f fC from a boundary, bin %.1f fC" % (margin * 1e15, step * 1e15)))

@@ -75,6 +75,17 @@ class Disagreement(unittest.TestCase):
         changed[12]["mantissa"] += 1
         self.assertEqual(self.both_orders(changed), (0, 0))
 
+    def test_one_code_apart_agrees_with_uneven_codes(self):
+        # code 7 twice as wide: neighbours' centres lie 1.5 mean steps apart
+        threshold = self.parameters["flash_threshold"]
+        step = (threshold[-1, 0] - threshold[0, 0]) / 14
+        threshold[7:, 0] += step
+        changed = nominal_table(self.charges)
+        changed[12]["mantissa"] += 1
+        self.assertEqual(self.both_orders(changed), (0, 0))
+        changed[12]["mantissa"] += 1
+        self.assertEqual(self.both_orders(changed), (1, 1))
+
     def test_two_codes_apart_disagree(self):
         changed = nominal_table(self.charges)
         changed[12]["mantissa"] += 2
