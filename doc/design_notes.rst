@@ -583,3 +583,35 @@ Calibration transitions
    transition. The calibration uses mantissa 4 and 14, and fails when the
    codes on either side of a transition are not the two codes of that
    transition.
+
+Top code wider than a step
+   With the first parameter files from the block runs, the calibrated
+   reconstruction read 1.89, 2.30 and 1.98 at tt, ss_cold and ff_hot, and
+   every worst pulse read mantissa 15. The range comparators trip 11 to 20 mV
+   of held drop above the ladder's window top, so the top code of ranges 0 to
+   3 is 1.9 to 2.3 steps wide and reconstructing it as one step missed by up
+   to one step. The calibration now also finds, for each of these ranges and
+   CapIDs, the least charge that reaches mantissa 15 and the charge at which
+   the next range takes over, and reconstructs the top code to their middle
+   with their difference as its bin. With a step as the bin of every code the
+   sweep still reads 1.14 to 1.35, which signoff/pending lists. The cause is
+   in the range comparators' threshold and is not mended.
+
+Coarse flash brackets in the model
+   The model's flash thresholds came from the dnl search with brackets of
+   0.25 LSB, which saved 15 CPU seconds a run. Each threshold then sat up to
+   0.125 LSB from its latch's decision, the parameter files read 0.24 LSB of
+   DNL against 0.008 to 0.04 in the dnl bench, and codes away from the top
+   reconstructed up to 1.17 times the allowed error at ss_cold. The threshold
+   runs now close their brackets at the dnl bench's 0.04 LSB, and the sweep
+   reads 0.80, 0.84 and 0.81 at tt, ss_cold and ff_hot.
+
+Neighbouring codes counted as disagreeing
+   The first channel runs with the model beside the transistors counted one
+   pulse at tt and ff_hot and two at ss_cold, each one code apart on one
+   range (for example (4, 6) against (4, 7) at 9 pC). The codes were decoded
+   to the centres of their measured bins, whose spacing exceeds the mean step
+   where neighbouring codes are wider than it, and the difference was held to
+   one mean step. Within one range the comparison now counts code steps, and
+   charges are compared only when the ranges differ. model_disagree reads 0
+   at the three corners from the same runs.
