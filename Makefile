@@ -12,7 +12,7 @@ RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
 MODEL_RUN := build/model/model_run
 
-.PHONY: all layout layout-plot channel plots range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
+.PHONY: all layout layout-plot channel plots datasheet range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
 
 all: $(COSIM) $(MODEL_RUN) layout
 
@@ -91,6 +91,16 @@ agreement: model-run
 	python3 model/agreement.py slices $(CHANNEL_LOG) build/model/main_sequence.txt > build/model/channel_slices.txt
 	python3 model/agreement.py compare build/model/parameters.txt build/model/main_sequence.txt \
 		build/model/channel_slices.txt build/model/model_slices.txt
+
+# datasheet table and plots from the last make test; RUN names that run
+RUN ?= the last make test
+RESULTS := build/signoff/lipsplitcolumn/spec
+datasheet:
+	python3 doc/performance_table.py "$(RUN)" $(RESULTS)/values.csv build/signoff/core/spec/values.csv -- \
+		signoff/lipsplitcolumn.limits.toml signoff/lipsplitcolumn.toml signoff/core.limits.toml > doc/performance.rst
+	python3 doc/plot_model.py doc/model_transfer.png doc/reconstruction_error.png \
+		tt $(RESULTS)/model/tt/sweep.txt ss_cold $(RESULTS)/model/ss_cold/sweep.txt ff_hot $(RESULTS)/model/ff_hot/sweep.txt
+	python3 doc/plot_dnl.py doc/dnl.png $(RESULTS)/dnl/tt_sample_*/thresholds.txt
 
 unit:
 	python3 -m unittest discover -s tests -v

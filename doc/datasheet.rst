@@ -43,6 +43,114 @@ equals an integrating node, so the pedestal does not depend on the MIM corner,
 the clock rate or the supply. The 5-bit trim moves the input bias sink from
 0.75 to 1.23 times nominal, and code 16 is nominal.
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contents
+   * - core
+     - blocks/core.sp
+     - splitter (blocks/splitter.sp) and booster (blocks/booster.sp), drawn
+       by layout/core.tcl
+   * - integrator bank
+     - blocks/integrator_bank.sp
+     - 20 MIM capacitors, reset pfets, INT switches and their drivers, clamps
+   * - range comparators
+     - blocks/range_comparators.sp
+     - five preamp and StrongARM comparators with CapID input switches
+   * - flash
+     - blocks/flash.sp
+     - ladder, two-level mux, buffer, fifteen comparators
+   * - trim DAC
+     - blocks/trim_dac.sp
+     - switched-capacitor reference, 5-bit input sink, bias sinks, window-top copy
+   * - channel logic
+     - rtl/channel_logic.sv
+     - phase rings, CapID counter, start-up count, priority encoder, ones
+       counter, output registers
+   * - channel
+     - blocks/channel.sp
+     - the top level, with the logic in ngspice's d_cosim
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - in
+     - analog
+     - charge input; the signal current leaves the chip through it
+   * - clk
+     - input
+     - 10 MHz, 50 % duty, high for the first 50 ns of a period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - trim[4:0]
+     - input
+     - pedestal trim, 16 is nominal
+   * - capid[1:0]
+     - output
+     - CapID of the result
+   * - exponent[2:0], mantissa[3:0]
+     - output
+     - result of the slice that integrated three periods earlier
+   * - valid
+     - output
+     - high from the 32nd rising edge after reset on
+
+While rst_n is low every capacitor is held at vdd and CapID 3's INT switch
+carries the splitter current into its reset device. At the first rising edge
+after release CapID 0 takes over at an ordinary INT crossover, so the first
+slice starts like every later one.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in the period
+     - Event
+   * - rising edge
+     - the logic advances the CapID one-hots and registers the range select
+       and the result, every switch line straight from a flop; the INT
+       switches cross over 2 to 3 ns later
+   * - 0 to 50 ns
+     - sensing switches closed, comparators in reset
+   * - falling edge
+     - range and flash comparators fire after about 0.7 ns and their SR
+       latches hold; the sensing switches open about 6 ns later
+   * - 50 to 100 ns
+     - sensing nodes precharged to the copy of the window top
+
+Start-up
+--------
+
+The switched-capacitor reference runs from the clock, and it settles within
+6.2 us of the supply ramp once the clock runs, at every corner and crossed
+corner (startup bench, 2 % of the final bias). valid stays low for a counted start-up of 32 periods after rst_n is
+released, and the results before it are to be discarded. The channel needs:
+
+- clk running at 10 MHz from the moment vdd is within 1.71 to 1.89 V;
+- rst_n low for at least 3 us after that, so that valid rises at least
+  6.2 us after the supply ramp, when the pedestal has settled.
+
+A reset later in operation needs only one clock period of rst_n low, because
+the reference keeps running through it. valid then rises again 32 periods
+after release.
+
 Transfer function
 -----------------
 
@@ -94,113 +202,140 @@ pulled towards the window top by the 50 fF of the two sensing paths.
 The nominal transfer function, which the channel bench decodes against, is in
 benches/channel_post.py.
 
-Ports
------
+The model (doc/model.rst) carries this transfer function with the gain,
+pedestal, carry, clamp and comparator thresholds that block runs measure at
+each corner. doc/model_transfer.png shows the code, 16 times the exponent plus
+the mantissa, against the input charge at the three corners, from the
+reconstruction sweeps of the model bench in the CI run of commit 5023e72.
+
+.. image:: model_transfer.png
+
+Calibration and reconstruction
+------------------------------
+
+The trim bits set range 0's pedestal. The trim code is chosen so that an
+empty slice, as the flash reads it, lies at the window floor (vdd/6). The
+model bench finds it by bisection over the five bits, simulating the trim DAC
+with the core at each candidate code, and takes codes 19, 21 and 16 at tt,
+ss_cold and ff_hot (CI run of 5023e72, extracted core).
+
+Each range r and CapID c is calibrated with two injected charges, the least
+charges whose codes reach mantissa 4 and mantissa 14 of that range. They give
+a gain G[r][c] in codes per coulomb and a pedestal P[r][c] in codes, and a
+code (r, m) is reconstructed as
+
+.. code-block:: text
+
+   Q = (m + 0.5 - P[r][c]) / G[r][c]
+
+The bin of a code is 1/G[r][c] in charge. The top code of ranges 0 to 3 ends
+where the range comparator hands the charge to the next range, not at a
+ladder tap, and the range comparators trip 11 to 20 mV of held drop above the
+window top, so that code is 1.9 to 2.3 ladder steps wide. The calibration
+also finds the least charge that reaches mantissa 15 and the charge at which
+the next range takes over, and the top code is reconstructed to the middle of
+the two, with their difference as its bin.
+
+The calibration and a reconstruction sweep of 310 charges from 20 fC to 9 pC
+(2 % steps, each pulse after an empty slice, over every CapID) run through
+the model with the parameters of the block runs at each corner
+(doc/model.rst, doc/model_parameters.rst). recon_ratio is the worst error over
+max(half the code's bin + 1 % of the charge, one range 0 bin).
+
+.. image:: reconstruction_error.png
+
+Performance
+-----------
+
+The table gives every row of the specification and of the project's own
+configuration at every corner it is judged at, with the worst figure over the
+mismatch samples where a row has them. It is generated by
+doc/performance_table.py (`make datasheet`) from the CI run of commit 5023e72
+on a clean clone, in which both configurations ended SIGNOFF PASS. The
+channel configuration simulates the core's extracted netlist (capacitance
+only) wherever a bench places the core, and the other blocks as schematics
+with estimated wire loads. Stretch rows gate nothing. carry_sweep is a
+stretch row of the project and is listed in signoff/pending with its attempts.
+
+.. include:: performance.rst
+
+The planted faults were caught in the same run: capid_label by logic_bench
+(397 failures), reference_compensation by stability (22.6 deg at tt) and
+ladder_section by reconstruction (1.41 at tt), and in the core configuration
+split_unit_length and core_drain_range by LVS.
+
+Error budget
+------------
+
+The calibrated reconstruction may miss by half a bin plus 1 % of the charge,
+or by one range 0 bin where that is larger. At the top of a range a bin is
+about 4 % of the charge, so the allowance there is about 3 % of the charge, or
+0.75 of a step, and that is where the terms below are weighed. The figures
+come from the CI run of commit 5023e72.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 1.71 to 1.89 V
-   * - in
-     - analog
-     - charge input; the signal current leaves the chip through it
-   * - clk
-     - input
-     - 10 MHz, 50 % duty, high for the first 50 ns of a period
-   * - rst_n
-     - input
-     - asynchronous reset, active low
-   * - trim[4:0]
-     - input
-     - pedestal trim, 16 is nominal
-   * - capid[1:0]
-     - output
-     - CapID of the result
-   * - exponent[2:0], mantissa[3:0]
-     - output
-     - result of the slice that integrated three periods earlier
-   * - valid
-     - output
-     - high from the 32nd rising edge after reset on
+   * - Term
+     - Figure
+     - After calibration
+     - Share of the allowance
+   * - quantization
+     - half a step
+     - stays
+     - 0.67
+   * - split ratio
+     - 1.86 to 2.08 % from 2, 4.39 % worst of 60 mismatch samples (split
+       rows, extracted core)
+     - taken out by the gain constant of each range and CapID
+     - 0
+   * - gain and its curvature
+     - gain over a range's window varies by 0.26 to 3.7 % (model bench);
+       linearity 0.50, 0.62 and 0.78 of max(1 %, 15 fC) (transistors)
+     - the gain is taken out; the curvature stays on the transistors, and the
+       model is linear within a range
+     - up to 0.26 (0.78 % of the charge)
+   * - pedestal and trim
+     - trim codes 19, 21 and 16 leave the empty slice 2.3, 1.1 and 2.7 mV
+       from the floor (0.06 to 0.13 step); CapID pedestals within 0.07 LSB
+     - taken out by the pedestal constant of each range and CapID
+     - 0
+   * - carry
+     - 0.79, 0.87 and 1.47 % of a 2 pC pulse; up to 3.65 times max(1.5 %,
+       7 fC) where range 0 just overloads at ff_hot (carry_sweep)
+     - not corrected; the sweep's pulses follow empty slices
+     - 0.43 for 2 pC at ff_hot; 1.2 for 0.7 pC at ff_hot
+   * - noise
+     - 0.86 to 0.89 fC rms (.noise estimate)
+     - stays
+     - 0.10 (3 sigma against one range 0 bin of 26 fC)
+   * - DNL
+     - 0.006 to 0.040 LSB nominal (model bench's threshold runs); 0.14 to
+       0.44 LSB over 10 mismatch samples at tt (dnl row)
+     - stays
+     - 0.05 nominal; 0.59 for the worst sample
+   * - comparator thresholds
+     - the range comparators trip 11 to 20 mV above the window top, so the
+       top code of ranges 0 to 3 is 2.0 to 2.3 steps wide
+     - the top code is calibrated by its own edges
+     - inside its own bin; 1.14 to 1.35 with a step as its bin
+       (signoff/pending)
+   * - calibration residual
+     - recon_ratio 0.80, 0.84 and 0.81 at tt, ss_cold and ff_hot (model)
+     - the model's total over the sweep
+     - 0.80 to 0.84
 
-While rst_n is low every capacitor is held at vdd and CapID 3's INT switch
-carries the splitter current into its reset device. At the first rising edge
-after release CapID 0 takes over at an ordinary INT crossover, so the first
-slice starts like every later one.
+The model's recon_ratio holds quantization, the measured thresholds and the
+top codes together. The curvature of the gain, the carry of pulses in a
+stream, noise and mismatch DNL lie outside the model's sweep and add to it on
+a real chip. Near the overload of range 0 the carry alone exceeds the
+allowance at ff_hot, which is the missed carry_sweep row. doc/dnl.png shows
+the DNL of every code over the ten mismatch samples, and
+doc/reconstruction_error.png the ratio of error to allowance over the sweep at
+the three corners.
 
-Start-up
---------
+.. image:: dnl.png
 
-The switched-capacitor reference runs from the clock, and it settles within
-6.2 us of the supply ramp once the clock runs, at every corner and crossed
-corner (startup bench, 2 % of the final bias). valid stays low for a counted start-up of 32 periods after rst_n is
-released, and the results before it are to be discarded. The channel needs:
-
-- clk running at 10 MHz from the moment vdd is within 1.71 to 1.89 V;
-- rst_n low for at least 3 us after that, so that valid rises at least
-  6.2 us after the supply ramp, when the pedestal has settled.
-
-A reset later in operation needs only one clock period of rst_n low, because
-the reference keeps running through it. valid then rises again 32 periods
-after release.
-
-Timing
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Time in the period
-     - Event
-   * - rising edge
-     - the logic advances the CapID one-hots and registers the range select
-       and the result, every switch line straight from a flop; the INT
-       switches cross over 2 to 3 ns later
-   * - 0 to 50 ns
-     - sensing switches closed, comparators in reset
-   * - falling edge
-     - range and flash comparators fire after about 0.7 ns and their SR
-       latches hold; the sensing switches open about 6 ns later
-   * - 50 to 100 ns
-     - sensing nodes precharged to the copy of the window top
-
-Blocks
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - File
-     - Contents
-   * - core
-     - blocks/core.sp
-     - splitter (blocks/splitter.sp) and booster (blocks/booster.sp), drawn
-       by layout/core.tcl
-   * - integrator bank
-     - blocks/integrator_bank.sp
-     - 20 MIM capacitors, reset pfets, INT switches and their drivers, clamps
-   * - range comparators
-     - blocks/range_comparators.sp
-     - five preamp and StrongARM comparators with CapID input switches
-   * - flash
-     - blocks/flash.sp
-     - ladder, two-level mux, buffer, fifteen comparators
-   * - trim DAC
-     - blocks/trim_dac.sp
-     - switched-capacitor reference, 5-bit input sink, bias sinks, window-top copy
-   * - channel logic
-     - rtl/channel_logic.sv
-     - phase rings, CapID counter, start-up count, priority encoder, ones
-       counter, output registers
-   * - channel
-     - blocks/channel.sp
-     - the top level, with the logic in ngspice's d_cosim
 
 Layout
 ------
@@ -220,3 +355,5 @@ doc/plot_layout.py (`make layout-plot`), shows it.
 Every bench of the channel configuration simulates the core's extracted
 netlist (capacitance only). The other blocks are simulated as schematics with
 estimated wire loads.
+
+.. image:: core_layout.png

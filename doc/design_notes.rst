@@ -615,3 +615,18 @@ Neighbouring codes counted as disagreeing
    one mean step. Within one range the comparison now counts code steps, and
    charges are compared only when the ranges differ. model_disagree reads 0
    at the three corners from the same runs.
+
+CI run time
+   The CI run of 6048a88 spent 429.6 CPU minutes against an aim of 180. The
+   block benches now start warm on KLU (Block bench run time), the flow runs
+   at 20 % utilization (Slow detailed routing), and the channel bench
+   releases reset at 0.25 us instead of 1.05 us, which cuts 0.8 us of its
+   5.9 us run (20 469 time points in place of 23 387 at tt). The model bench,
+   the block runs that the channel bench makes for the model and the model
+   fault's rerun of the model bench came in at the same time, and the CI run
+   of 5023e72 on a clean clone spent 291.9 CPU minutes (56 minutes on 8
+   cores). The channel bench with its block runs takes about 22 CPU minutes a
+   corner, and its transient takes 45 ms a time point, which neither trtol 15
+   (7 % fewer CPU seconds) nor Gear integration (18 % more) changed much.
+   signoff/pending lists the miss.
+

@@ -19,13 +19,15 @@ class PerformanceTableTest(unittest.TestCase):
 
     def test_margins(self):
         lines = {(line[0], line[1]): line for line in self.lines("values.csv")}
-        self.assertEqual(len(lines), 7)
+        self.assertEqual(len(lines), 8)
+        self.assertEqual(lines[("dnl", "tt")][3], "0.44 (worst of 2)")
         self.assertEqual(lines[("carry", "tt")][4], "0.72")
         self.assertEqual(lines[("carry", "ff_hot")][4], "-0.1")
         self.assertEqual(lines[("carry", "ff_hot")][6], "missed")
         self.assertEqual(lines[("stability", "ff_hot")][4], "19")
         self.assertEqual(lines[("stability", "tt")][6], "met")
         self.assertEqual(lines[("power", "tt")][2], "at most 0.9")
+        self.assertEqual(lines[("power", "tt")][5], "whole channel, extracted core")
 
     def test_worst_sample_in_both_orders(self):
         for name in ("samples_rising.csv", "samples_falling.csv"):

@@ -15,3 +15,9 @@ name = "power"
 figure = "channel.power_mw"
 max = 0.9
 corners = ["tt"]
+
+[[spec]]
+name = "dnl"
+figure = "dnl.dnl_lsb"
+max = 0.6
+samples = 2

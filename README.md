@@ -21,41 +21,39 @@ are compared, digitized and reset.
 
 ## Results
 
-The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit 6048a88, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The real-number model is not yet compared with the transistors.
-
-In that run the channel bench at tt ran past its 30-minute limit, because the crossed-corner runs shared the machine, so power, function_typical and function_corners at tt gave no value and the run ended with SIGNOFF FAIL. The limit is now 60 minutes, and the whole CI has not been run again since. The channel's tt figures (marked *) therefore come from `make channel` on a clean clone of commit f44f75a, which holds the same circuits, with the extracted core.
+The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit 5023e72, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 291.9 CPU minutes (56 minutes on 8 cores). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| split_ratio (split.error_pct), extracted core | at most 8 % | 1.93 | 1.97 | 1.85 | met |
-| split_ratio_mismatch, 20 samples a corner, extracted core | at most 8 % | worst 4.27 | worst 4.45 | worst 3.82 | met |
-| split_ratio_extracted (signoff/core.toml) | at most 8 % | met | met | met | met, with DRC and LVS clean |
-| linearity (linearity.error_ratio) | at most 1 | 0.49 | 0.62 | 0.78 | met |
-| carry (carry.carry_pct) | at most 1.5 % | 0.78 | 0.87 | 1.47 | met, small margin at ff_hot |
-| noise (noise.enc_fc, .noise estimate) | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
-| dnl, 10 samples at tt (dnl.dnl_lsb) | at most 0.6 LSB | 0.14 to 0.44 | | | met |
-| power (channel.power_mw) | at most 0.9 mW | 0.86* | (0.78) | (1.02) | met at tt, the only corner specified |
-| function_typical (channel.code_errors) | 0 | 0* | (5) | (5) | met at tt, the only corner required |
-| function_corners (channel.function_errors) | 0 | 0* | 0 | 0 | met |
+| split_ratio (split.error_pct), extracted core | at most 8 % | 1.95 | 2.08 | 1.86 | met |
+| split_ratio_mismatch, 20 samples a corner, extracted core | at most 8 % | worst 4.13 | worst 4.39 | worst 3.84 | met |
+| split_ratio_extracted (signoff/core.toml), extracted core alone | at most 8 % | 1.95 | 2.08 | 1.86 | met, with DRC and LVS clean |
+| linearity (linearity.error_ratio), extracted core | at most 1 | 0.50 | 0.62 | 0.78 | met |
+| carry (carry.carry_pct), extracted core | at most 1.5 % | 0.79 | 0.87 | 1.47 | met, small margin at ff_hot |
+| noise (noise.enc_fc, .noise estimate), extracted core | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
+| dnl, 10 samples at tt (dnl.dnl_lsb), flash schematic | at most 0.6 LSB | 0.14 to 0.44 | | | met |
+| reconstruction (model.recon_ratio), model | at most 1 | 0.80 | 0.84 | 0.81 | met |
+| power (channel.power_mw), whole channel | at most 0.9 mW | 0.86 | (0.78) | (1.02) | met at tt, the only corner specified |
+| function_typical (channel.code_errors), whole channel | 0 | 0 | (6) | (5) | met at tt, the only corner required |
+| function_corners (channel.function_errors), whole channel | 0 | 0 | 0 | 0 | met |
+| model_agreement (channel.model_disagree), whole channel and model | 0 | 0 | 0 | 0 | met |
 | stability (stability.pm_deg, worst loop) | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
-| startup (startup.settle_us) | at most 10 us | 4.87 | 5.98 | 4.28 | met |
-| capid_pedestal, stretch | at most 0.25 LSB | 0.002* | 0.03 | 0.005 | met, gates nothing |
-| carry_stretch, stretch | at most 0.5 % | 0.78 | 0.87 | 1.47 | missed, gates nothing |
+| startup (startup.settle_us) | at most 10 us | 4.88 | 5.97 | 4.28 | met |
+| capid_pedestal, stretch | at most 0.25 LSB | 0.0005 | 0.069 | 0.010 | met, gates nothing |
+| carry_stretch, stretch | at most 0.5 % | 0.79 | 0.87 | 1.47 | missed, gates nothing |
 | carry_sweep (project row), stretch | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
 | straddle (project row) | at most 1 | 0.32 | 0.38 | 0.13 | met |
-| reconstruction (model.recon_ratio) | at most 1 | | | | model bench not built, pending |
-| model_agreement (channel.model_disagree) | 0 | | | | not measured, pending |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.061 ns | | | met |
+| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.059 ns | | | met |
 | switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
 
-Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The nominal DNL without mismatch, from `signoff sim signoff/lipsplitcolumn.toml dnl --corner tt,ss_cold,ff_hot --samples 0` on the schematic, is 0.008, 0.040 and 0.006 LSB.
+Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench, reference_compensation by stability, ladder_section by reconstruction, and split_unit_length and core_drain_range by LVS. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
 
-With its nominal parameters the model reads recon_ratio 0.804, and model_disagree 0 against the codes of the channel bench at tt (doc/model.rst). Both rows wait for parameters from block runs at each corner.
+The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.35 and 1.16. That reading stands in signoff/pending.
 
 The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
 
-The datasheet (doc/datasheet.rst) describes the design, its start-up and its layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
+The datasheet (doc/datasheet.rst) describes the design, its ports, timing, start-up, transfer function and calibration, its performance at every corner, the error budget and the layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core. doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png are drawn by doc/plot_model.py and doc/plot_dnl.py (`make datasheet`, which needs matplotlib) from the CI run of commit 5023e72.
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
@@ -79,6 +77,7 @@ These targets run outside CI and their results are recorded in doc/:
 | `make range-trip` | runs the range comparator trip points at the three locked corners |
 | `make logic-bench` | runs the self-checking logic testbench in Icarus |
 | `make model-run` | runs the main sequence through the logic and the real-number model, and writes its slice table (`PARAMETERS=` names the parameter file) |
+| `make datasheet` | after `make test`, writes doc/performance.rst and the datasheet's plots from its results (`RUN=` names the run) |
 | `make reconstruction` | calibrates the model with two charges per range and CapID, runs the reconstruction sweep and prints recon_ratio |
 | `make agreement` | compares the model's codes with those of the last `make channel` run and prints model_disagree |
 
