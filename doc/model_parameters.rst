@@ -155,6 +155,12 @@ CPU time, trim search (s)                   134     127      137
 CPU time, parameter runs (s)                269     305      264
 ==========================================  ======  =======  ======
 
+Those runs closed the flash brackets at 0.25 LSB. In the CI run of commit
+5023e72, with brackets of 0.04 LSB, the trim codes and the figures above the
+flash thresholds are the same, the flash reads 0.008, 0.040 and 0.006 LSB of
+DNL at tt, ss_cold and ff_hot, and a corner of the model bench took 10 to 11
+CPU minutes on the loaded machine.
+
 The split ratios here are ratios of drop per unit charge, so they hold the
 capacitance ratio of the two nodes as well as the splitter's. The split row of
 the specification is judged by the split bench.
