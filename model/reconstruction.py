@@ -195,6 +195,7 @@ def main(argv):
             raise InputError("missing %s" % parameters)
         with open(charges_path, "w") as handle:
             handle.write("".join("%.9e\n" % charge for charge in sweep_slices(sweep_charges())))
+        start_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         run = subprocess.run(["vvp", "-n", program, "+parameters=" + parameters, "+calibrate",
                               "+charges=" + charges_path], capture_output=True, text=True, timeout=600)
         if run.returncode != 0:
@@ -215,8 +216,9 @@ def main(argv):
     print("worst pulse: %.2f fC on range %d, CapID %d, code %d, reconstructed %.2f fC" % (
         pulse["charge"] * 1e15, pulse["exponent"], pulse["capid"], pulse["mantissa"],
         reconstruct(constants, pulse["capid"], pulse["exponent"], pulse["mantissa"], tops) * 1e15))
+    # the model bench calls this after its own simulations, so only this run's share counts
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("run_cpu_s = %.3f" % (usage.ru_utime + usage.ru_stime))
+    print("run_cpu_s = %.3f" % (usage.ru_utime + usage.ru_stime - start_usage.ru_utime - start_usage.ru_stime))
     for (r, c), (centre, width) in sorted(tops.items()):
         print("top code of range %d, CapID %d: centre %.2f fC, width %.2f fC, %.2f ladder steps" % (
             r, c, centre * 1e15, width * 1e15, width / bin_charge(constants, r, c)))
