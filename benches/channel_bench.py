@@ -15,7 +15,6 @@ import channel_post  # noqa: E402
 import parameters  # noqa: E402
 
 MODEL_RUN = os.path.join(ROOT, "build", "model", "model_run")
-TIMEOUT = 3600
 
 
 class BenchError(Exception):
@@ -30,14 +29,8 @@ def channel_deck(header, netlist):
 
 
 def run_channel(folder, environment):
-    path = os.path.join(folder, "channel.sp")
-    with open(path, "w") as handle:
-        handle.write(channel_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]))
-    with open(os.path.join(folder, "channel.log"), "w") as log:
-        run = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                             timeout=TIMEOUT)
-    if run.returncode != 0:
-        raise BenchError("ngspice failed on the channel deck, see %s/channel.log" % folder)
+    parameters.run_ngspice(folder, "channel", channel_deck(environment["SIGNOFF_HEADER"],
+                                                           environment["SIGNOFF_NETLIST"]))
 
 
 def run_model(folder, parameter_path):

@@ -18,6 +18,10 @@ import sys
 import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import dnl_post  # noqa: E402
+
 PERIOD = 100e-9
 RANGES = 5
 CAPIDS = 4
@@ -61,10 +65,9 @@ CLAMP_FLAT = 0.01
 # no useful drop above this; the int switch leaves saturation past the window top
 LINEAR_TOP = 0.62
 
-# the flash brackets close at the dnl bench's 0.04 LSB, because a coarser bracket reads
-# as DNL in the calibrated reconstruction; the range bisection stops at 0.3 mV in place
-# of 0.04 mV to save CPU
-FLASH_WIDTH_LSB = 0.04
+# the range bisection stops at 0.3 mV in place of 0.04 mV to save CPU; the flash keeps
+# the dnl bench's 0.04 LSB brackets, because a coarser bracket reads as DNL in the
+# calibrated reconstruction
 RANGE_STEPS = 7
 LADDER_UNITS = 96
 
@@ -503,42 +506,22 @@ def range_thresholds(log_text):
 
 
 def dnl_deck(environment):
-    """benches/dnl.sp with its brackets closed at FLASH_WIDTH_LSB."""
+    """benches/dnl.sp as it is, under the corner's models and cells."""
     with open(os.path.join(ROOT, "benches", "dnl.sp")) as handle:
         text = handle.read()
     body = text.split("\n", 1)[1]
-    if body.count("let width = 0.04*lsb") != 1 or "wrdata thresholds.txt" not in body:
+    if "wrdata thresholds.txt" not in body:
         raise SimulationError("dnl.sp: unexpected control block")
-    body = body.replace("let width = 0.04*lsb", f"let width = {FLASH_WIDTH_LSB}*lsb")
     return deck("model parameters: flash thresholds", environment, body)
 
 
-def read_flash_thresholds(path, width_lsb=FLASH_WIDTH_LSB):
+def read_flash_thresholds(path):
     """Threshold drops of the dnl search's wrdata file, each checked against its bracket."""
-    thresholds = []
-    supply = None
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 8:
-                raise SimulationError(f"{path}: expected 8 columns, got {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise SimulationError(f"{path}: unparsed line") from None
-            if not all(math.isfinite(value) for value in values):
-                raise SimulationError(f"{path}: value is not finite")
-            threshold, supply, lower, upper = values[1], values[3], values[5], values[7]
-            lsb = supply / LADDER_UNITS
-            if not (0 <= lower < upper < 5 and lower <= threshold <= upper):
-                raise SimulationError(f"{path}: threshold {len(thresholds) + 1} is not bracketed")
-            if upper - lower > 1.001 * width_lsb * lsb:
-                raise SimulationError(f"{path}: threshold {len(thresholds) + 1} bracket too wide")
-            thresholds.append(threshold)
-    if len(thresholds) != FLASH_CODES:
-        raise SimulationError(f"{path}: expected {FLASH_CODES} thresholds, got {len(thresholds)}")
+    try:
+        thresholds, supply, brackets = dnl_post.read_thresholds(path)
+        dnl_post.check_brackets(thresholds, brackets, supply / LADDER_UNITS)
+    except (OSError, ValueError) as error:
+        raise SimulationError(str(error)) from None
     if any(b <= a for a, b in zip(thresholds, thresholds[1:])):
         raise SimulationError(f"{path}: thresholds do not rise")
     return thresholds

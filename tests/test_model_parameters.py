@@ -298,7 +298,7 @@ class Decks(unittest.TestCase):
             open(header, "w").close()
             environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header, "SIGNOFF_VDD": "1.8"}
             self.assertIn("print range_threshold0", parameters.range_trip_deck(environment))
-            self.assertIn(f"let width = {parameters.FLASH_WIDTH_LSB}*lsb", parameters.dnl_deck(environment))
+            self.assertIn("let width = 0.04*lsb", parameters.dnl_deck(environment))
 
 
 class Simulator(unittest.TestCase):
