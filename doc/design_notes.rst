@@ -630,3 +630,19 @@ CI run time
    (7 % fewer CPU seconds) nor Gear integration (18 % more) changed much.
    signoff/pending lists the miss.
 
+Parameter files against the model
+   The first parameter files from the block runs stopped the model run with
+   "unknown name input_carry", because the block runs fit a reread of the
+   last slice's charge that the model did not have, and they gave flash
+   thresholds as held drops while the model shared every drop with 50 fF of
+   sensing capacitance before its flash. The model now adds input_carry times
+   the gain times the last slice's charge, and the block runs write a
+   sensing_capacitance of 0, so that no sharing is counted twice.
+
+Channel bench report
+   The first channel bench runs with the model crashed after their block
+   runs, while printing the model's slices, because the slice table is a
+   dictionary keyed by slice and was walked as a list. No figure was lost,
+   and model_disagree was taken from the files that the runs had left. The
+   bench now walks the table by its keys.
+

@@ -33,23 +33,23 @@ The figures below come from one `.ci/run` (that is, `make test`) on a clean clon
 | noise (noise.enc_fc, .noise estimate), extracted core | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
 | dnl, 10 samples at tt (dnl.dnl_lsb), flash schematic | at most 0.6 LSB | 0.14 to 0.44 | | | met |
 | reconstruction (model.recon_ratio), model | at most 1 | 0.80 | 0.84 | 0.81 | met |
-| power (channel.power_mw), whole channel | at most 0.9 mW | 0.86 | (0.78) | (1.02) | met at tt, the only corner specified |
-| function_typical (channel.code_errors), whole channel | 0 | 0 | (6) | (5) | met at tt, the only corner required |
-| function_corners (channel.function_errors), whole channel | 0 | 0 | 0 | 0 | met |
-| model_agreement (channel.model_disagree), whole channel and model | 0 | 0 | 0 | 0 | met |
-| stability (stability.pm_deg, worst loop) | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
-| startup (startup.settle_us) | at most 10 us | 4.88 | 5.97 | 4.28 | met |
-| capid_pedestal, stretch | at most 0.25 LSB | 0.0005 | 0.069 | 0.010 | met, gates nothing |
-| carry_stretch, stretch | at most 0.5 % | 0.79 | 0.87 | 1.47 | missed, gates nothing |
-| carry_sweep (project row), stretch | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
-| straddle (project row) | at most 1 | 0.32 | 0.38 | 0.13 | met |
+| power (channel.power_mw), whole channel, extracted core | at most 0.9 mW | 0.86 | (0.78) | (1.02) | met at tt, the only corner specified |
+| function_typical (channel.code_errors), whole channel, extracted core | 0 | 0 | (6) | (5) | met at tt, the only corner required |
+| function_corners (channel.function_errors), whole channel, extracted core | 0 | 0 | 0 | 0 | met |
+| model_agreement (channel.model_disagree), whole channel with extracted core, and model | 0 | 0 | 0 | 0 | met |
+| stability (stability.pm_deg, worst loop), schematics with the loops opened | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
+| startup (startup.settle_us), trim DAC schematic | at most 10 us | 4.88 | 5.97 | 4.28 | met |
+| capid_pedestal, stretch, whole channel, extracted core | at most 0.25 LSB | 0.0005 | 0.069 | 0.010 | met, gates nothing |
+| carry_stretch, stretch, extracted core | at most 0.5 % | 0.79 | 0.87 | 1.47 | missed, gates nothing |
+| carry_sweep (project row), stretch, extracted core | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
+| straddle (project row), extracted core | at most 1 | 0.32 | 0.38 | 0.13 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.059 ns | | | met |
 | switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
 
 Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench, reference_compensation by stability, ladder_section by reconstruction, and split_unit_length and core_drain_range by LVS. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
 
-The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.35 and 1.16. That reading stands in signoff/pending.
+The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.35 and 1.16 at tt, ss_cold and ff_hot. These are model figures, with parameters from block runs on the extracted core, printed by the model bench in the same CI run. That reading stands in signoff/pending.
 
 The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
 
