@@ -10,15 +10,23 @@ space := $(subst ,, )
 
 RTL := rtl/channel_logic.sv
 COSIM := build/rtl/channel_cosim
+BENCH_COSIM := build/rtl/channel_cosim_bench
 MODEL_RUN := build/model/model_run
+# start-up count of the logic in the channel bench and the model run; the logic's own
+# count of 32 periods is the logic bench's and the power-up run's
+BENCH_STARTUP := 8
 
 .PHONY: all layout layout-plot channel plots datasheet range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
 
-all: $(COSIM) $(MODEL_RUN) layout
+all: $(COSIM) $(BENCH_COSIM) $(MODEL_RUN) layout
 
 $(COSIM): rtl/channel_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ rtl/channel_cosim.sv $(RTL)
+
+$(BENCH_COSIM): rtl/channel_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Pchannel_cosim.STARTUP_PERIODS=$(BENCH_STARTUP) -o $@ rtl/channel_cosim.sv $(RTL)
 
 # drawn core
 layout:
@@ -74,7 +82,7 @@ PARAMETERS ?= tests/cases/model_nominal.txt
 
 $(MODEL_RUN): model/model_run.sv model/channel_model.sv $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ model/model_run.sv model/channel_model.sv $(RTL)
+	iverilog -g2012 -Wall -Pmodel_run.STARTUP_PERIODS=$(BENCH_STARTUP) -o $@ model/model_run.sv model/channel_model.sv $(RTL)
 
 # main sequence through the model, as a slice table
 model-run: $(MODEL_RUN)

@@ -1,7 +1,9 @@
 lipsplitcolumn channel: main sequence with the logic in d_cosim
 
 .include $ROOT/blocks/channel.sp
-.model channel_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_cosim"]
+* the logic with a start-up count of 8 periods (Makefile, BENCH_STARTUP), so that the
+* sequence starts 2.4 us sooner than the logic's own count of 32 would let it
+.model channel_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_cosim_bench"]
 
 * the INT handover lags the clock edge by the bridges and the switch drivers, so each
 * pulse is aligned to that handover rather than to the edge itself
@@ -9,8 +11,9 @@ lipsplitcolumn channel: main sequence with the logic in d_cosim
 
 vdd vdd 0 {vdd}
 
-* The reference starts near its settled state and settles through reset and the counted
-* start-up, so the sequence meets a steady pedestal. Its start-up from a supply ramp is the
+* The reference starts from the settled state that the bench's warm start of the front
+* end measures at this corner (benches/channel_bench.py puts it in place of these tt
+* values), so the sequence meets a steady pedestal. Its start-up from a supply ramp is the
 * startup bench, and the power-up run of the whole channel is benches/power_up.sp.
 .ic v(xdut.xbias.held)={vdd*2/3} v(xdut.xbias.xloop.amp)={vdd*2/3+0.06}
 + v(xdut.xbias.xloop.gate)=0.52 v(xdut.xbias.diode)=0.54 v(xdut.xbias.mirror)=0.54
@@ -28,16 +31,16 @@ vtrim0 trim0 0 0
 
 * detector line
 isignal line 0 pwl(0 0
-+ {tslice+3.5000e-6} 0 {tslice+3.5010e-6} 0.4e-6 {tslice+3.5500e-6} 0.4e-6 {tslice+3.5510e-6} 0
-+ {tslice+3.6000e-6} 0 {tslice+3.6010e-6} 3e-6 {tslice+3.6500e-6} 3e-6 {tslice+3.6510e-6} 0
-+ {tslice+3.7000e-6} 0 {tslice+3.7010e-6} 6.2e-6 {tslice+3.7500e-6} 6.2e-6 {tslice+3.7510e-6} 0
-+ {tslice+3.8000e-6} 0 {tslice+3.8010e-6} 12e-6 {tslice+3.8500e-6} 12e-6 {tslice+3.8510e-6} 0
-+ {tslice+3.9000e-6} 0 {tslice+3.9010e-6} 30e-6 {tslice+3.9500e-6} 30e-6 {tslice+3.9510e-6} 0
-+ {tslice+4.0000e-6} 0 {tslice+4.0010e-6} 40e-6 {tslice+4.0500e-6} 40e-6 {tslice+4.0510e-6} 0
-+ {tslice+4.2000e-6} 0 {tslice+4.2010e-6} 64e-6 {tslice+4.2500e-6} 64e-6 {tslice+4.2510e-6} 0
-+ {tslice+4.3000e-6} 0 {tslice+4.3010e-6} 96e-6 {tslice+4.3500e-6} 96e-6 {tslice+4.3510e-6} 0
-+ {tslice+4.4000e-6} 0 {tslice+4.4010e-6} 120e-6 {tslice+4.4500e-6} 120e-6 {tslice+4.4510e-6} 0
-+ {tslice+4.5000e-6} 0 {tslice+4.5010e-6} 180e-6 {tslice+4.5500e-6} 180e-6 {tslice+4.5510e-6} 0)
++ {tslice+1.1000e-6} 0 {tslice+1.1010e-6} 0.4e-6 {tslice+1.1500e-6} 0.4e-6 {tslice+1.1510e-6} 0
++ {tslice+1.2000e-6} 0 {tslice+1.2010e-6} 3e-6 {tslice+1.2500e-6} 3e-6 {tslice+1.2510e-6} 0
++ {tslice+1.3000e-6} 0 {tslice+1.3010e-6} 6.2e-6 {tslice+1.3500e-6} 6.2e-6 {tslice+1.3510e-6} 0
++ {tslice+1.4000e-6} 0 {tslice+1.4010e-6} 12e-6 {tslice+1.4500e-6} 12e-6 {tslice+1.4510e-6} 0
++ {tslice+1.5000e-6} 0 {tslice+1.5010e-6} 30e-6 {tslice+1.5500e-6} 30e-6 {tslice+1.5510e-6} 0
++ {tslice+1.6000e-6} 0 {tslice+1.6010e-6} 40e-6 {tslice+1.6500e-6} 40e-6 {tslice+1.6510e-6} 0
++ {tslice+1.8000e-6} 0 {tslice+1.8010e-6} 64e-6 {tslice+1.8500e-6} 64e-6 {tslice+1.8510e-6} 0
++ {tslice+1.9000e-6} 0 {tslice+1.9010e-6} 96e-6 {tslice+1.9500e-6} 96e-6 {tslice+1.9510e-6} 0
++ {tslice+2.0000e-6} 0 {tslice+2.0010e-6} 120e-6 {tslice+2.0500e-6} 120e-6 {tslice+2.0510e-6} 0
++ {tslice+2.1000e-6} 0 {tslice+2.1010e-6} 180e-6 {tslice+2.1500e-6} 180e-6 {tslice+2.1510e-6} 0)
 cline line 0 10p
 rline line in 50
 
@@ -51,7 +54,7 @@ set wr_vecnames
 save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
 + v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
 option reltol=1e-3 klu
-tran 0.2n 5.1u 0 1n
+tran 0.2n 2.7u 0 2n
 wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
 + v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)
 + v(xdut.cap03) i(vdd)

@@ -2,6 +2,7 @@
 """Channel bench: the main sequence on the transistors and through the model at one corner."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -21,16 +22,23 @@ class BenchError(Exception):
     pass
 
 
-def channel_deck(header, netlist):
-    """benches/channel.sp with the corner's models and cells."""
+INITIAL = re.compile(r"^\.ic v\(xdut\.xbias\.held\).*\n\+ .*$", re.MULTILINE)
+
+
+def channel_deck(header, netlist, start):
+    """benches/channel.sp with the corner's models and cells, the reference started at START."""
     with open(os.path.join(ROOT, "benches", "channel.sp")) as handle:
         title, body = handle.read().split("\n", 1)
+    if len(INITIAL.findall(body)) != 1 or sorted(start) != sorted(parameters.REFERENCE_NODES):
+        raise BenchError("channel.sp: reference .ic not found")
+    line = ".ic " + " ".join("v(xdut.%s)=%.6f" % (node, start[node]) for node in parameters.REFERENCE_NODES)
+    body = INITIAL.sub(line, body)
     return "%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body.replace("$ROOT", ROOT))
 
 
-def run_channel(folder, environment):
+def run_channel(folder, environment, start):
     parameters.run_ngspice(folder, "channel", channel_deck(environment["SIGNOFF_HEADER"],
-                                                           environment["SIGNOFF_NETLIST"]))
+                                                           environment["SIGNOFF_NETLIST"], start))
 
 
 def run_model(folder, parameter_path):
@@ -58,14 +66,18 @@ def main():
         print("channel_bench: the corner is not set (%s)" % error, file=sys.stderr)
         return 1
     try:
-        run_channel(folder, environment)
+        # the reference's settled state at this corner, from a warm start of the front end,
+        # starts both the channel and the block runs
+        block_folder = os.path.join(folder, "parameters")
+        os.makedirs(block_folder, exist_ok=True)
+        start = parameters.warm_start(block_folder, parameters.corner_environment(dict(environment)))
+        run_channel(folder, environment, start)
         slices, figures = channel_post.measure(folder, vdd)
         transistor_table = os.path.join(folder, "channel_slices.txt")
         channel_post.write_table(transistor_table, slices)
 
         # model parameters from block runs at the channel's own trim code
-        values = parameters.measure(os.path.join(folder, "parameters"), dict(environment),
-                                    code=parameters.NOMINAL_CODE)
+        values = parameters.measure(block_folder, dict(environment), code=parameters.NOMINAL_CODE, start=start)
         parameter_path = os.path.join(folder, "model_parameters.txt")
         parameters.write_parameters(parameter_path, values)
 

@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 PERIOD = 100e-9
-# first edge of the main sequence, after the counted start-up
-FIRST_EDGE = 3.1e-6
+# first edge of the main sequence, after the counted start-up of the bench's logic build
+# (8 periods from the release of reset at 0.25 us; model/model_run.sv takes the same edge)
+FIRST_EDGE = 0.7e-6
 SAMPLE_DELAY = 50e-9
 PIPELINE = 3
 

@@ -71,12 +71,12 @@ xcap43 cap43 vdd sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 iflash ib_flash vss 10u
 
 * the trim dac's window-top copy, which precharges the sensing nodes, with its tail
-* biased from a plain current like the trim dac's sinks; an unpowered trim dac only
-* brings the copy's netlist
+* biased from a plain current like the trim dac's sinks; the copy's subcircuit comes
+* from the trim dac's file, and the rest of the trim dac is left out
+.include $ROOT/blocks/trim_dac.sp
 xcopy vtop vpre vpre copy_bias vdd vss trim_window_copy
 icopy vdd copy_bias 10u
 xcopy_bias copy_bias copy_bias vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8
-xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim_dac
 
 xflash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
 + cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43 dig0 dig1 dig2 dig3 sel0 sel1 sel2 sel3 sel4 clk
@@ -84,7 +84,7 @@ xflash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
 + vtop vr0 vr1 vr2 vr3 vr4 ib_flash vdd vss vpre flash
 
 * starting guesses for the operating point, in the precharge with the latches
-* evaluating and every preamp pulled to its tap side, and for the unpowered trim dac;
+* evaluating and every preamp pulled to its tap side;
 * without them a test spends 400 to 700 iterations in gmin stepping, more than its
 * transient
 .nodeset v(xflash.fire)={vdd} v(xflash.precharge_n)=0 v(xflash.sense)=0 v(xflash.sense_n)={vdd} v(xflash.xtiming.ck)=0 v(xflash.xtiming.clk_n)={vdd}
@@ -106,7 +106,6 @@ xflash cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23
 .nodeset v(xflash.xc13.pp)={vdd} v(xflash.xc13.pn)={vdd-0.8} v(xflash.xc13.xpre.dn)={vdd-0.86} v(xflash.xc13.xpre.dp)={vdd-0.75} v(xflash.xc13.xpre.tail)={vdd*66/96-0.8}
 .nodeset v(xflash.xc14.pp)={vdd} v(xflash.xc14.pn)={vdd-0.8} v(xflash.xc14.xpre.dn)={vdd-0.86} v(xflash.xc14.xpre.dp)={vdd-0.75} v(xflash.xc14.xpre.tail)={vdd*65/96-0.8}
 .nodeset v(vpre)={vdd*2/3}
-.nodeset v(xtrim.top)=0 v(xtrim.held)=0 v(xtrim.diode)=0 v(xtrim.mirror)=0 v(xtrim.reset_n)=0 v(xtrim.dump_n)=0 v(xtrim.xloop.amp)=0 v(xtrim.xloop.gate)=0 v(xtrim.xloop.nbias)=0 v(xtrim.xloop.tail)=0 v(xtrim.xloop.left)=0 v(xtrim.xcopy.mirror)=0 v(xtrim.xcopy.tail)=0
 
 * logic inputs and the taps' other users: the trim dac's reference input on the
 * window top, the range comparators on the range taps

@@ -43,11 +43,14 @@ save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(cap10) v(cap11) v(cap12) v(cap
 * warm start
 * two short runs with an idle line measure the reference at this corner, and each
 * restarts the next from it. the mirror filter starts at the diode's mean, because on its
-* own it settles in about 1 us at ss_cold. reset puts the line's pulses back and the
-* header's options too, so klu is set again.
+* own it settles in about 1 us at ss_cold. only the settled reference is taken from these
+* runs, so they take a loose reltol. reset puts the line's pulses back and the header's
+* options too, so klu is set again, with reltol 1e-3 for the record: the error ratio moves
+* by at most 0.003 against the header's 1e-4.
 foreach length 1.2u 0.8u
   alter @iin[pwl] = [ 0 0 1u 0 ]
-  tran 0.1n $length 0 2n
+  option reltol=5e-2
+  tran 0.1n $length 0 10n
   let last = length(time) - 1
   let window = $length - 0.4u
   let first = mean(time lt window) * length(time)
@@ -62,7 +65,7 @@ foreach length 1.2u 0.8u
   alterparam reference_diode = $&diode
   alterparam reference_mirror = $&diode
   reset
-  option klu
+  option klu reltol=1e-3
 end
 
 * record

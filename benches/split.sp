@@ -23,10 +23,12 @@ save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) v(xbias.held) v(xbia
 * warm start
 * one short run with an idle line measures the reference at this corner, and the
 * record restarts from it. the mirror filter starts at the diode's mean, because on its
-* own it settles in about 1 us at ss_cold. reset puts the line's pulse back and the
-* header's options too, so klu and reltol are set again.
+* own it settles in about 1 us at ss_cold. only the settled reference is taken from this
+* run, so it takes a loose reltol. reset puts the line's pulse back and the header's
+* options too, so klu and reltol are set again.
 alter @iin[pwl] = [ 0 0 1u 0 ]
-tran 0.1n 1.2u 0 2n
+option reltol=5e-2
+tran 0.1n 1.2u 0 10n
 let last = length(time) - 1
 let first = mean(time lt 0.8u) * length(time)
 let area = integ(v(xbias.diode))

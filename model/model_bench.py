@@ -16,17 +16,18 @@ PARAMETER_FILE = "model_parameters.txt"
 
 def run(folder, environment=None):
     found = trim.search(os.path.join(folder, "trim"), environment)
-    values = parameters.measure(os.path.join(folder, "parameters"), environment, code=found["trim_code"])
+    values = parameters.measure(os.path.join(folder, "parameters"), environment, code=found["trim_code"],
+                                start=found["start"])
     parameters.write_parameters(os.path.join(folder, PARAMETER_FILE), values)
 
     printed = {"trim_code": found["trim_code"],
                "trim_pedestal_mv": found["trim_pedestal"] * 1e3,
-               "trim_floor_mv": found["floor"] * 1e3,
-               "trim_drift_pct": (found["drift"] - 1) * 100}
+               "trim_floor_mv": found["floor"] * 1e3}
     printed.update(parameters.figures(values))
 
     spent = parameters.cpu_seconds
-    printed["cpu_trim_s"] = sum(seconds for name, seconds in spent.items() if name.startswith("trim"))
+    printed["cpu_trim_s"] = sum(seconds for name, seconds in spent.items()
+                                if name.startswith("trim") or name == "warm_start")
     for name in ("front_end", "range_trip", "flash_thresholds"):
         printed[f"cpu_{name}_s"] = spent[name]
     return printed

@@ -1,11 +1,15 @@
 `timescale 1ns / 1ps
 
-module model_run;
+module model_run #(
+    // the logic's start-up count; the Makefile builds the run with the channel bench's
+    parameter int STARTUP_PERIODS = 32
+);
 
-    // clock and reset as in the channel deck, and the first slice of the main sequence
+    // clock and reset as in the channel deck, and the first slice of the main sequence,
+    // whose code comes out PIPELINE periods later as the first valid one
     localparam realtime PERIOD = 100;
     localparam realtime RESET_RELEASE = 250;
-    localparam realtime FIRST_EDGE = 3100;
+    localparam realtime FIRST_EDGE = (STARTUP_PERIODS - 1) * PERIOD;
     localparam int PIPELINE = 3;
     localparam int MAX_SLICES = 100000;
 
@@ -26,7 +30,7 @@ module model_run;
     logic [3:0]  mantissa;
     logic        valid;
 
-    channel_logic dut (.*);
+    channel_logic #(.STARTUP_PERIODS(STARTUP_PERIODS)) dut (.*);
 
     channel_model model (
         .clk, .integrate, .reset_cap, .compare, .digitize, .range_select, .above, .therm

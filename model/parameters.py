@@ -33,10 +33,18 @@ TIMEOUT = 3600
 # CPU seconds of each simulation, by deck name
 cpu_seconds = {}
 
-# record start; the reference starts from .ic near its settled state and takes about
-# 4 us to settle at ss_cold, so the ranges come in falling order and range 0's small
-# signals, the most sensitive to a drifting pedestal, come last
-SETTLE = 3.2e-6
+# record start; the reference starts warm (warm_start below), and the ranges come in
+# falling order, so that range 0's small signals, the most sensitive to a drifting
+# pedestal, come last
+SETTLE = 0.8e-6
+
+# warm start of the reference: idle runs of these lengths, each restarted from the one
+# before, as in the front-end benches; the reference is read at the end of each run and
+# the diode as its mean over the last WARM_WINDOW. Their tolerances are loose, because
+# only the settled reference is taken from them.
+WARM_RUNS = ["1.2u", "0.8u"]
+WARM_WINDOW = "0.4u"
+WARM_OPTIONS = "option klu reltol=5e-2"
 
 # drop of a slice as the range comparators take it, just before their switch closes;
 # after their sharing and before the flash mux's; as the flash reads it
@@ -215,17 +223,65 @@ def printed_values(log_text, names):
 
 # front end run
 
+def warm_deck(environment):
+    """Idle front end that measures the settled reference and prints it."""
+    names = [reference_name(node) for node in REFERENCE_NODES]
+    body = [front_end(NOMINAL_CODE), "* detector line, no signal", "cline line vss 10p", "rline line in 50",
+            ".control", "set num_threads=1",
+            "save " + " ".join(f"v({node})" for node in REFERENCE_NODES[:4]),
+            f"foreach length {' '.join(WARM_RUNS)}",
+            f"  {WARM_OPTIONS}",
+            "  tran 0.1n $length 0 10n",
+            "  let last = length(time) - 1",
+            f"  let window = $length - {WARM_WINDOW}",
+            "  let first = mean(time lt window) * length(time)",
+            "  let area = integ(v(xbias.diode))",
+            "  let diode = (area[last] - area[first]) / (time[last] - time[first])",
+            "  let held = v(xbias.held)[last]",
+            "  let amp = v(xbias.xloop.amp)[last]",
+            "  let gate = v(xbias.xloop.gate)[last]",
+            "  alterparam reference_held = $&held",
+            "  alterparam reference_amp = $&amp",
+            "  alterparam reference_gate = $&gate",
+            "  alterparam reference_diode = $&diode",
+            "  alterparam reference_mirror = $&diode",
+            "  reset",
+            "end",
+            f"let {names[0]} = held",
+            f"let {names[1]} = amp",
+            f"let {names[2]} = gate",
+            f"let {names[3]} = diode",
+            f"let {names[4]} = diode",
+            "print " + " ".join(names),
+            ".endc", ".end"]
+    return deck("model parameters: warm start of the reference", environment, "\n".join(body))
+
+
+def reference_name(node):
+    return "reference_" + node.replace("xbias.", "").replace(".", "_")
+
+
+def warm_start(folder, environment):
+    """Settled reference voltages at this corner, by node, for front_end(start=...)."""
+    log = run_ngspice(folder, "warm_start", warm_deck(environment))
+    names = [reference_name(node) for node in REFERENCE_NODES]
+    values = printed_values(log, names)
+    if not all(0 < values[name] < float(environment["SIGNOFF_VDD"]) for name in names):
+        raise SimulationError("warm start: reference voltages out of the supply")
+    return {node: values[name] for node, name in zip(REFERENCE_NODES, names)}
+
+
 def cap_names():
     return [f"cap{r}{c}" for r in range(RANGES) for c in range(CAPIDS)]
 
 
-def front_end_deck(environment, code):
+def front_end_deck(environment, code, start):
     first = SETTLE
     charges = [(pulse_slice(k), q) for k, q in enumerate(PULSE_CHARGES)]
     stop = first + (slice_count() - 1) * PERIOD + READ_FLASH + 2e-9
     vectors = "v(vdd) " + " ".join(f"v({name})" for name in cap_names())
     vectors += " " + " ".join(f"i(vprobe{r})" for r in range(RANGES))
-    body = [front_end(code),
+    body = [front_end(code, start=start),
             "* detector line", pulse_source(charges, first), "cline line vss 10p", "rline line in 50",
             ".control", "set num_threads=1", "option klu reltol=1e-3",
             "save " + vectors,
@@ -512,7 +568,11 @@ def dnl_deck(environment):
     body = text.split("\n", 1)[1]
     if "wrdata thresholds.txt" not in body:
         raise SimulationError("dnl.sp: unexpected control block")
-    return deck("model parameters: flash thresholds", environment, body)
+    # the corner's netlist already holds the trim dac's file
+    include = ".include $ROOT/blocks/trim_dac.sp\n"
+    if body.count(include) != 1 or "$ROOT" in body.replace(include, ""):
+        raise SimulationError("dnl.sp: unexpected includes")
+    return deck("model parameters: flash thresholds", environment, body.replace(include, ""))
 
 
 def read_flash_thresholds(path):
@@ -608,12 +668,18 @@ def figures(values):
     return result
 
 
-def measure(folder, environment=None, code=NOMINAL_CODE):
-    """Run the three block simulations in FOLDER and return the model's parameters."""
+def measure(folder, environment=None, code=NOMINAL_CODE, start=None):
+    """Run the block simulations in FOLDER and return the model's parameters.
+
+    start is the reference of a warm start at this corner; without it the front end
+    makes its own.
+    """
     environment = corner_environment(environment)
     os.makedirs(folder, exist_ok=True)
+    if start is None:
+        start = warm_start(folder, environment)
 
-    run_ngspice(folder, "front_end", front_end_deck(environment, code))
+    run_ngspice(folder, "front_end", front_end_deck(environment, code, start))
     columns = ["v(vdd)"] + [f"v({name})" for name in cap_names()] + [f"i(vprobe{r})" for r in range(RANGES)]
     record = Record(load_record(os.path.join(folder, "front_end.txt"), columns))
     values = front_end_parameters(record)

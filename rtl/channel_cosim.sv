@@ -1,12 +1,15 @@
 `timescale 1ns / 1ps
 
-// ngspice's d_cosim binds one input and one output vector
-module channel_cosim (
+// ngspice's d_cosim binds one input and one output vector; the channel bench builds it
+// with a shorter start-up count (Makefile), the power-up run with the logic's own
+module channel_cosim #(
+    parameter int STARTUP_PERIODS = 32
+) (
     input  logic [21:0] inputs,
     output logic [30:0] outputs
 );
 
-    channel_logic logic_core (
+    channel_logic #(.STARTUP_PERIODS(STARTUP_PERIODS)) logic_core (
         .clk          (inputs[0]),
         .rst_n        (inputs[1]),
         .above        (inputs[6:2]),

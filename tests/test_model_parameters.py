@@ -283,10 +283,43 @@ class Decks(unittest.TestCase):
             for path in (header, netlist):
                 open(path, "w").close()
             environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": "1.8"}
-            lines = parameters.front_end_deck(parameters.corner_environment(environment), 16).splitlines()
+            start = {node: 0.5 + k * 0.01 for k, node in enumerate(parameters.REFERENCE_NODES)}
+            lines = parameters.front_end_deck(parameters.corner_environment(environment), 16, start).splitlines()
+            warm = parameters.warm_deck(parameters.corner_environment(environment))
         self.assertEqual(lines[1], f".include {header}")
         self.assertEqual(lines[2], f".include {netlist}")
         self.assertFalse(lines[0].startswith("."))
+        self.assertIn(".ic v(xbias.held)=0.500000 v(xbias.xloop.amp)=0.510000", "\n".join(lines))
+        self.assertIn("tran 0.1n 6651.0n 0 2n", lines)
+        # the warm start restarts once from its own reading and prints every reference node
+        self.assertIn("foreach length 1.2u 0.8u", warm)
+        self.assertIn("  alterparam reference_diode = $&diode", warm)
+        self.assertIn("print reference_held reference_xloop_amp reference_xloop_gate reference_diode"
+                      " reference_mirror", warm)
+        self.assertNotIn("iin", warm)
+
+    def test_warm_start_reads(self):
+        names = [parameters.reference_name(node) for node in parameters.REFERENCE_NODES]
+        log = "\n".join(f"{name} = {0.4 + k * 0.1}" for k, name in enumerate(names))
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            open(header, "w").close()
+            environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header, "SIGNOFF_VDD": "1.8"}
+            original = parameters.run_ngspice
+            try:
+                parameters.run_ngspice = lambda folder, name, text: log
+                start = parameters.warm_start(folder, environment)
+                self.assertAlmostEqual(start["xbias.held"], 0.4)
+                self.assertAlmostEqual(start["xbias.mirror"], 0.8)
+                # a reading outside the supply, or a missing one, fails
+                parameters.run_ngspice = lambda folder, name, text: log.replace("0.8", "1.9")
+                with self.assertRaises(parameters.SimulationError):
+                    parameters.warm_start(folder, environment)
+                parameters.run_ngspice = lambda folder, name, text: log.split("\n", 1)[1]
+                with self.assertRaises(parameters.SimulationError):
+                    parameters.warm_start(folder, environment)
+            finally:
+                parameters.run_ngspice = original
 
     def test_missing_environment(self):
         with self.assertRaises(parameters.SimulationError):

@@ -57,21 +57,16 @@ class Deck(unittest.TestCase):
             environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header, "SIGNOFF_VDD": "1.8"}
             start = {node: 0.5 + k * 0.01 for k, node in enumerate(parameters.REFERENCE_NODES)}
             early = trim.trim_deck(environment, 21, start)
-            both = trim.trim_deck(environment, 16)
         self.assertIn("rtrim0 logic_high trim0 200", early)
         self.assertIn("rtrim2 logic_high trim2 200", early)
         self.assertIn("rtrim1 vss trim1 200", early)
-        self.assertIn("meas tran early_seen0 find v(cap00) at=1049.0n", early)
-        self.assertIn("meas tran early_held1 find v(cap01) at=1001.0n", early)
-        self.assertNotIn("settled_seen", early)
-        self.assertIn("print settled_seen", both)
-        self.assertIn("print settled_held", both)
+        self.assertIn("meas tran early_seen0 find v(cap00) at=649.0n", early)
+        self.assertIn("meas tran early_held1 find v(cap01) at=601.0n", early)
+        self.assertIn("print early_held", early)
         self.assertIn(".ic v(xbias.held)=0.500000 v(xbias.xloop.amp)=0.510000", early)
         initial = [line for line in early.splitlines() if line.startswith(".ic")]
         self.assertEqual(len(initial), 1)
         self.assertNotIn("{", initial[0])
-        self.assertIn("vdd*2/3", both)
-        self.assertIn("print reference_xloop_gate", both)
         self.assertNotIn("iin", early)
 
     def test_missing_corner(self):
