@@ -53,8 +53,10 @@ set wr_singlescale
 set wr_vecnames
 save i(vdd) v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0) v(mantissa1)
 + v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02) v(xdut.cap03)
-option reltol=1e-3 klu
-tran 0.2n 2.7u 0 2n
+* reltol 2e-3 leaves every code of the sequence at the three corners as reltol 1e-3
+* reads it, both with a 2 ns step ceiling (design notes, CI run time, second round)
+option reltol=2e-3 klu
+tran 0.2n 2.65u 0 2n
 wrdata channel_waves.txt v(capid0) v(capid1) v(exponent0) v(exponent1) v(exponent2) v(mantissa0)
 + v(mantissa1) v(mantissa2) v(mantissa3) v(valid) v(xdut.cap00) v(xdut.cap01) v(xdut.cap02)
 + v(xdut.cap03) i(vdd)

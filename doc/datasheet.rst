@@ -256,6 +256,11 @@ channel configuration simulates the core's extracted netlist (capacitance
 only) wherever a bench places the core, and the other blocks as schematics
 with estimated wire loads. Stretch rows gate nothing. carry_sweep is a
 stretch row of the project and is listed in signoff/pending with its attempts.
+The channel bench, which gives power, capid_pedestal, function_typical,
+function_corners and model_agreement, runs the logic built with a start-up
+count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner;
+the count of 32 is checked by the logic testbench and by the power-up run
+(`make power-up`).
 
 .. include:: performance.rst
 

@@ -646,3 +646,66 @@ Channel bench report
    and model_disagree was taken from the files that the runs had left. The
    bench now walks the table by its keys.
 
+
+CI run time, second round
+   The CI run of 5023e72 spent 291.9 CPU minutes against the aim of 180. Its
+   run folders' file times put the channel bench at about 77 minutes, the 66
+   split runs at 50, the 10 dnl samples at 42, the model bench at 32 and its
+   fault's rerun at about 21, the carry sweep at 18, linearity at 14, carry
+   at 11 and straddle at 10. ngspice's expansion of the kit's device
+   subcircuits costs about 10 s each time a front-end deck is read or reset
+   and 67 s for the channel deck; it is paid once a run and once a restart,
+   and was not reduced. The cuts below were each run with `signoff sim
+   signoff/lipsplitcolumn.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`
+   on the extracted core, other blocks as schematics.
+
+   - Warm starts. Only the settled reference is read from a front-end
+     bench's idle runs, so they take reltol 5e-2 and a 10 ns step ceiling;
+     the record still runs at the bench's own reltol. The split reads 1.948,
+     2.078 and 1.862 % as before, linearity 0.495, 0.6224 and 0.7812 as
+     before, and the three split runs took 107 CPU s in place of 152.
+   - Records. Linearity and straddle records run at reltol 1e-3 in place of
+     1e-4, which moves their error ratios by at most 0.003 and 0.004. The
+     carry records keep 1e-4, because 1e-3 moved the carry at ff_hot by 0.09
+     % against a margin of 0.03 %.
+   - One carry bench. The carry bench's 2 pC pulse was the carry sweep's
+     2 pC point, and the straddle bench's gain pulses were two of its aligned
+     pulses, so the carry bench now runs the sweep with a straddling pulse
+     after it, under one warm start, and prints the carry, carry sweep and
+     straddle figures. Its 2 pC carry reads 0.7816, 0.8707 and 1.467 % (the
+     carry bench read 0.7852, 0.8692 and 1.467 %), the sweep 1.85, 1.431 and
+     3.646, and the straddle 0.3174, 0.3856 and 0.1273 (0.3136, 0.3789 and
+     0.1273 on its own at reltol 1e-3). A corner took about 310 s, where the
+     three benches took 505 s with loose warm starts.
+   - dnl. The deck placed an unpowered trim DAC only to bring its
+     window-top copy's subcircuit, and its 48 devices took about a fifth of
+     each test (31 CPU s in place of 38 for four tests). The deck now
+     includes the trim DAC's file instead. The mismatch draws follow the
+     instance order, so the samples are new draws: samples 1 and 2 read 0.2941
+     and 0.2473 LSB (0.2300 and 0.3253 before).
+   - Model bench. One warm start at the corner serves every trim code and
+     the front-end run, whose record starts 0.8 us after it in place of 3.2
+     us from the .ic; the trim runs are read on slices 4 and 5, 0.15 to 0.34
+     mV below slices 8 and 9. The codes found stay 19, 21 and 16, and
+     recon_ratio reads 0.8007, 0.8403 and 0.8132 (0.8008, 0.8412 and 0.8132).
+   - Channel bench. Its sequence waited 3.2 us for the logic's counted
+     start-up of 32 periods, 63 % of the run. The bench now runs the logic
+     built with a start-up count of 8 periods (Makefile, BENCH_STARTUP) and
+     the model run likewise, and starts the reference from the front end's
+     warm start at the corner, so slice 0 starts at 0.7 us and the run stops
+     at 2.65 us in place of 5.1 us. The logic's own count is checked by the
+     logic testbench and the power-up run. With the 8-period count, a 2 ns
+     step ceiling and reltol 1e-3, every code at tt and ff_hot is the CI
+     run's, slice 7 (0.6 pC) at ss_cold reads (1, 3) in place of (1, 2),
+     model_disagree is 0 at every corner, and the CapID spread of range 0
+     reads 0.039, 0.046 and 0.028 LSB. reltol 2e-3 then left every code
+     unchanged at all three corners. A count of 4 periods put the empty
+     slices that the CapID spread reads right after reset, where it read
+     0.088, 0.121 and 0.051 LSB, and was not kept, because that row is to be
+     read in steady state.
+   - Model fault. The ladder fault was caught by the reconstruction row,
+     which reran the model bench at three corners (about 21 CPU minutes). The
+     circuit fault that moves a figure of the model is now range 4 drawn with
+     one MIM unit a CapID in place of two (tests/faults/range4_capacitor.patch),
+     which nearly doubles range 4's gain and halves its capacitance, both
+     figures of the model, and is caught by linearity (2.662 at tt).

@@ -105,8 +105,8 @@ netlists, the CI waveforms and longer runs of the channel deck.
      - high
      - The INT switches cross over: the next switch closes about 0.3 ns
        before the last one opens, so no slice current reaches a clamp.
-     - carry bench (the slice before a 2 pC pulse reads 0.2 fC more) and
-       the straddle bench (project row straddle, at every corner)
+     - carry bench (the slice before a 2 pC pulse reads 0.2 fC more; its
+       straddling pulse gives the project row straddle, at every corner)
    * - S2
      - The 8 % capacitor margin of R4 was checked only at 1.89 V. With MIM
        12 % low at 1.71 V range 4 spans 16 x 0.950 pF x 0.552 V = 8.4 pC, so
@@ -140,7 +140,7 @@ netlists, the CI waveforms and longer runs of the channel deck.
        0.55 V and out0, with about 65 fF on it, follows the capacitor down
        to the clamp level.
      - high
-     - Shown right by the carry sweep bench, whose project row (at most
+     - Shown right by the carry bench's sweep, whose project row (at most
        1.5 % of the charge or 7 fC) is a stretch row until it is met. Three
        attempts on range 0 are recorded in the design notes and none is
        kept. The fix needs an amplifier-driven clamp or INT gates on a
@@ -176,7 +176,7 @@ netlists, the CI waveforms and longer runs of the channel deck.
        switch and preamp, the flash mux levels and buffer, precharged from
        the flash's own taps, and the channel's route loads. The latches are
        left out.
-     - split, linearity, carry, carry_sweep and straddle
+     - split, linearity and carry
    * - C6
      - The window-top tap also precharged five range sampling nodes and six
        mux nodes, which returned a charge that depends on what the slices

@@ -126,8 +126,11 @@ Model run
 
 model/model_run.sv runs channel_logic with the model the way the channel deck
 runs the transistors. The clock rises at 0 and every 100 ns, rst_n is released
-at 0.25 us, and slice 0 starts at the edge at 3.1 us, on CapID 0, once the
-counted start-up is over. Each slice's charge is injected 2 ns after its edge,
+at 0.25 us, and slice 0 starts on CapID 0 at the edge STARTUP_PERIODS - 1
+periods in, once the counted start-up is over. The Makefile builds the run, as
+it builds the channel bench's logic, with a start-up count of 8 periods
+(BENCH_STARTUP), so slice 0 starts at 0.7 us; the logic's own count of 32
+periods is the logic testbench's and the power-up run's. Each slice's charge is injected 2 ns after its edge,
 and its code is read in the middle of the period three edges later. Slice k of
 a charge list is therefore slice k of the channel bench's main sequence. With
 +calibrate the calibration runs first, and the list then starts at the next

@@ -46,13 +46,26 @@ in the next slice, while range 0's own output step gives the peak of the carry
 where range 0 just overloads. Without it the fit misses the carry at 9 pC by
 about 40 fC.
 
+Warm start
+----------
+
+The reference needs about 4 us to settle at ss_cold from the .ic of
+front_end.inc, whose values are tt's. Each corner's block runs therefore start
+from one warm start, as the front-end benches do: an idle front end runs 1.2 us,
+restarts from the reference voltages at its end (the diode and the mirror from
+the diode's mean over the last 0.4 us), runs 0.8 us more and is read the same
+way. Only the settled reference is taken from these runs, so they take a reltol
+of 5e-2 and a 10 ns step ceiling. The model bench makes the warm start in its
+trim search and gives it to the front-end run at the code found; the channel
+bench makes its own and starts its channel deck from it too.
+
 Front-end run
 -------------
 
 One transient of benches/front_end.inc (core, integrator bank, trim DAC and the
 channel's sensing loads) at the trim code gives gain, pedestal, capacitance,
-carry and clamp. The reference starts near its settled state and still takes
-about 4 us to settle at ss_cold, so the record starts at 3.2 us, on CapID 0.
+carry and clamp. It starts from the warm start, and the record starts at 0.8 us,
+on CapID 0.
 Twenty 50 ns pulses through the 10 pF, 50 ohm line follow four empty slices, in
 groups of pulse, carry slice, pulse, carry slice and empty slice, so that each
 range is inside its window on every CapID once. The ranges come in falling
@@ -118,12 +131,11 @@ the one nearer the floor is taken, so the search makes five to six runs.
 
 The pedestal takes about 3 us to follow a trim change, so every code has its own
 transient from an operating point at that code. The reference, which the trim
-does not touch, needs about 4 us to settle from the .ic of front_end.inc at
-ss_cold. The first code (16) is therefore read on the slices that start at 4.4
-and 4.5 us, and its reference voltages at 4.6 us, a clock edge, replace the .ic
-of every other run, which is read on the slices that start at 0.8 and 0.9 us. A
-run of code 16 from those voltages reads 0.5 mV above the settled reading at
-ss_cold.
+does not touch, starts from the warm start in every run, and each run is read on
+the slices that start at 0.4 and 0.5 us, in the second rotation of the
+capacitors. At code 20 those slices read 0.34 mV (ss_cold) and 0.15 mV (ff_hot)
+below the slices at 0.8 and 0.9 us, which read 0.1 to 0.15 mV below those at
+1.2 and 1.3 us.
 
 Results
 -------
