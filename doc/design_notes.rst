@@ -686,8 +686,9 @@ CI run time, second round
    - Model bench. One warm start at the corner serves every trim code and
      the front-end run, whose record starts 0.8 us after it in place of 3.2
      us from the .ic; the trim runs are read on slices 4 and 5, 0.15 to 0.34
-     mV below slices 8 and 9. The codes found stay 19, 21 and 16, and
-     recon_ratio reads 0.8007, 0.8403 and 0.8132 (0.8008, 0.8412 and 0.8132).
+     mV below slices 8 and 9. The codes found stay 19, 21 and 16, recon_ratio
+     reads 0.8007, 0.8403 and 0.8132 (0.8008, 0.8412 and 0.8132), and the
+     simulations of a corner took 470 to 510 CPU s in place of 600 to 660.
    - Channel bench. Its sequence waited 3.2 us for the logic's counted
      start-up of 32 periods, 63 % of the run. The bench now runs the logic
      built with a start-up count of 8 periods (Makefile, BENCH_STARTUP) and
@@ -699,7 +700,9 @@ CI run time, second round
      run's, slice 7 (0.6 pC) at ss_cold reads (1, 3) in place of (1, 2),
      model_disagree is 0 at every corner, and the CapID spread of range 0
      reads 0.039, 0.046 and 0.028 LSB. reltol 2e-3 then left every code
-     unchanged at all three corners. A count of 4 periods put the empty
+     unchanged at all three corners, with the CapID spread at 0.045, 0.059
+     and 0.030 LSB, and a corner of the bench took 852 to 871 CPU s in place
+     of about 1520 in the CI run of 5023e72. A count of 4 periods put the empty
      slices that the CapID spread reads right after reset, where it read
      0.088, 0.121 and 0.051 LSB, and was not kept, because that row is to be
      read in steady state.
