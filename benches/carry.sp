@@ -39,7 +39,8 @@ save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(out0) v(cap20) v(cap21) v(cap2
 * restarts the next from it. the mirror filter starts at the diode's mean, because on its
 * own it settles in about 1 us at ss_cold. only the settled reference is taken from these
 * runs, so they take a loose reltol. reset puts the line's pulses back and the header's
-* options too, so klu is set again and the record runs at the header's reltol.
+* options too, so klu is set again and the record runs at the header's reltol, with
+* trtol 15 in place of 7: the 2 pC carry moves by 0.003 to 0.014 % of the charge.
 foreach length 1.2u 0.8u
   alter @iin[pwl] = [ 0 0 1u 0 ]
   option reltol=5e-2
@@ -58,7 +59,7 @@ foreach length 1.2u 0.8u
   alterparam reference_diode = $&diode
   alterparam reference_mirror = $&diode
   reset
-  option klu
+  option klu trtol=15
 end
 
 * record

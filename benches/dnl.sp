@@ -134,8 +134,10 @@ cr4 vr4 0 40f
 .control
 set num_threads=1
 * KLU, with reltol 3e-4 and trtol 15 in place of 1e-4 and 7, moves the level against
-* each tap at the decision by under 0.03 mV (0.002 LSB) and halves the iterations
-option klu reltol=3e-4 trtol=15
+* each tap at the decision by under 0.03 mV (0.002 LSB) and halves the iterations;
+* trtol 30 then moves the nominal thresholds at tt by 0.03 to 0.21 mV, each code's
+* width by at most 0.002 LSB, and takes a fifth fewer CPU seconds
+option klu reltol=3e-4 trtol=30
 save vdd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + xflash.xc0.pp xflash.xc0.pn xflash.xc1.pp xflash.xc1.pn xflash.xc2.pp xflash.xc2.pn xflash.xc3.pp xflash.xc3.pn
 + xflash.xc4.pp xflash.xc4.pn xflash.xc5.pp xflash.xc5.pn xflash.xc6.pp xflash.xc6.pn xflash.xc7.pp xflash.xc7.pn

@@ -45,8 +45,8 @@ save v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(cap10) v(cap11) v(cap12) v(cap
 * restarts the next from it. the mirror filter starts at the diode's mean, because on its
 * own it settles in about 1 us at ss_cold. only the settled reference is taken from these
 * runs, so they take a loose reltol. reset puts the line's pulses back and the header's
-* options too, so klu is set again, with reltol 1e-3 for the record: the error ratio moves
-* by at most 0.003 against the header's 1e-4.
+* options too, so klu is set again, with reltol 1e-3 and trtol 30 for the record: the
+* error ratio moves by at most 0.005 against the header's 1e-4 and trtol 7.
 foreach length 1.2u 0.8u
   alter @iin[pwl] = [ 0 0 1u 0 ]
   option reltol=5e-2
@@ -65,7 +65,7 @@ foreach length 1.2u 0.8u
   alterparam reference_diode = $&diode
   alterparam reference_mirror = $&diode
   reset
-  option klu reltol=1e-3
+  option klu reltol=1e-3 trtol=30
 end
 
 * record

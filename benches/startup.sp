@@ -50,7 +50,8 @@ xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flas
 
 .control
 set num_threads=1
-option klu reltol=1e-3
+* trtol 30 in place of 7 moves each settling time by under 0.01 us
+option klu reltol=1e-3 trtol=30
 save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
 set worst = 0
 
@@ -58,7 +59,7 @@ foreach ramp 1 100
   if $ramp = 100
     alterparam tramp=100u
     reset
-    option klu reltol=1e-3
+    option klu reltol=1e-3 trtol=30
     tran 200n 105u
   else
     tran 10n 12u

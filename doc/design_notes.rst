@@ -706,6 +706,18 @@ CI run time, second round
      slices that the CapID spread reads right after reset, where it read
      0.088, 0.121 and 0.051 LSB, and was not kept, because that row is to be
      read in steady state.
+   - Time-step tolerance. The CI run of 1cbce77 with the cuts above spent
+     195.1 CPU minutes (37 minutes on 8 cores), with the split runs at about
+     46, the dnl samples and the channel bench at about 43 each, the model
+     bench at 26 and the carry bench at 20. A looser trtol keeps most of
+     them close: in the dnl bench trtol 30 in place of 15 moves the nominal
+     thresholds at tt by 0.03 to 0.21 mV and each code's width by at most
+     0.002 LSB, with the same 32 tests in 82 CPU s in place of 102; in the
+     carry records trtol 15 in place of 7 moves the 2 pC carry to 0.7754,
+     0.8568 and 1.47 %; in the linearity records trtol 30 moves the error
+     ratio to 0.4974, 0.6276 and 0.7831; in the start-up bench trtol 30 moves
+     each settling time by under 0.01 us. The split runs keep trtol 7,
+     because trtol 30 moved their figures by up to 0.08 % for 8 % less time.
    - Model fault. The ladder fault was caught by the reconstruction row,
      which reran the model bench at three corners (about 21 CPU minutes). The
      circuit fault that moves a figure of the model is now range 4 drawn with
