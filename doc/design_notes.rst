@@ -628,7 +628,7 @@ CI run time
    cores). The channel bench with its block runs takes about 22 CPU minutes a
    corner, and its transient takes 45 ms a time point, which neither trtol 15
    (7 % fewer CPU seconds) nor Gear integration (18 % more) changed much.
-   signoff/pending lists the miss.
+   signoff/pending listed the miss until the second round below.
 
 Parameter files against the model
    The first parameter files from the block runs stopped the model run with
@@ -718,6 +718,11 @@ CI run time, second round
      ratio to 0.4974, 0.6276 and 0.7831; in the start-up bench trtol 30 moves
      each settling time by under 0.01 us. The split runs keep trtol 7,
      because trtol 30 moved their figures by up to 0.08 % for 8 % less time.
+     The CI run of c1d986e on a clean clone then spent 169.6 CPU minutes (31
+     minutes on 8 cores): the channel bench about 42, the split runs 37, the
+     dnl samples 29, the model bench 24 and the carry bench 12, with every row
+     met as before. recon_ratio moved to 0.784, 0.837 and 0.818 with the
+     flash search's trtol.
    - Model fault. The ladder fault was caught by the reconstruction row,
      which reran the model bench at three corners (about 21 CPU minutes). The
      circuit fault that moves a figure of the model is now range 4 drawn with

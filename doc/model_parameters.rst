@@ -171,7 +171,11 @@ Those runs closed the flash brackets at 0.25 LSB. In the CI run of commit
 5023e72, with brackets of 0.04 LSB, the trim codes and the figures above the
 flash thresholds are the same, the flash reads 0.008, 0.040 and 0.006 LSB of
 DNL at tt, ss_cold and ff_hot, and a corner of the model bench took 10 to 11
-CPU minutes on the loaded machine.
+CPU minutes on the loaded machine. In the CI run of commit c1d986e, with the
+warm start and trtol 30 in the flash search, the trim codes are again 19, 21
+and 16, the flash reads 0.008, 0.032 and 0.006 LSB of DNL, recon_ratio reads
+0.784, 0.837 and 0.818, and a corner of the model bench took about 8 CPU
+minutes.
 
 The split ratios here are ratios of drop per unit charge, so they hold the
 capacitance ratio of the two nodes as well as the splitter's. The split row of

@@ -21,39 +21,39 @@ are compared, digitized and reset.
 
 ## Results
 
-The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit 5023e72, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 291.9 CPU minutes (56 minutes on 8 cores). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
+The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit c1d986e, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 169.6 CPU minutes (31 minutes on 8 cores). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | split_ratio (split.error_pct), extracted core | at most 8 % | 1.95 | 2.08 | 1.86 | met |
 | split_ratio_mismatch, 20 samples a corner, extracted core | at most 8 % | worst 4.13 | worst 4.39 | worst 3.84 | met |
 | split_ratio_extracted (signoff/core.toml), extracted core alone | at most 8 % | 1.95 | 2.08 | 1.86 | met, with DRC and LVS clean |
-| linearity (linearity.error_ratio), extracted core | at most 1 | 0.50 | 0.62 | 0.78 | met |
-| carry (carry.carry_pct), extracted core | at most 1.5 % | 0.79 | 0.87 | 1.47 | met, small margin at ff_hot |
+| linearity (linearity.error_ratio), extracted core | at most 1 | 0.50 | 0.63 | 0.78 | met |
+| carry (carry.carry_pct), extracted core | at most 1.5 % | 0.78 | 0.86 | 1.47 | met, small margin at ff_hot |
 | noise (noise.enc_fc, .noise estimate), extracted core | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
-| dnl, 10 samples at tt (dnl.dnl_lsb), flash schematic | at most 0.6 LSB | 0.14 to 0.44 | | | met |
-| reconstruction (model.recon_ratio), model | at most 1 | 0.80 | 0.84 | 0.81 | met |
+| dnl, 10 samples at tt (dnl.dnl_lsb), flash schematic | at most 0.6 LSB | 0.17 to 0.29 | | | met |
+| reconstruction (model.recon_ratio), model | at most 1 | 0.78 | 0.84 | 0.82 | met |
 | power (channel.power_mw), whole channel, extracted core | at most 0.9 mW | 0.86 | (0.78) | (1.02) | met at tt, the only corner specified |
-| function_typical (channel.code_errors), whole channel, extracted core | 0 | 0 | (6) | (5) | met at tt, the only corner required |
+| function_typical (channel.code_errors), whole channel, extracted core | 0 | 0 | (5) | (5) | met at tt, the only corner required |
 | function_corners (channel.function_errors), whole channel, extracted core | 0 | 0 | 0 | 0 | met |
 | model_agreement (channel.model_disagree), whole channel with extracted core, and model | 0 | 0 | 0 | 0 | met |
 | stability (stability.pm_deg, worst loop), schematics with the loops opened | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
 | startup (startup.settle_us), trim DAC schematic | at most 10 us | 4.88 | 5.97 | 4.28 | met |
-| capid_pedestal, stretch, whole channel, extracted core | at most 0.25 LSB | 0.0005 | 0.069 | 0.010 | met, gates nothing |
-| carry_stretch, stretch, extracted core | at most 0.5 % | 0.79 | 0.87 | 1.47 | missed, gates nothing |
-| carry_sweep (project row), stretch, extracted core | at most 1 | 1.85 | 1.43 | 3.65 | missed, pending |
-| straddle (project row), extracted core | at most 1 | 0.32 | 0.38 | 0.13 | met |
+| capid_pedestal, stretch, whole channel, extracted core | at most 0.25 LSB | 0.045 | 0.030 | 0.059 | met, gates nothing |
+| carry_stretch, stretch, extracted core | at most 0.5 % | 0.78 | 0.86 | 1.47 | missed, gates nothing |
+| carry_sweep (project row, carry.carry_ratio), stretch, extracted core | at most 1 | 1.85 | 1.43 | 3.63 | missed, pending |
+| straddle (project row, carry.straddle_ratio), extracted core | at most 1 | 0.32 | 0.38 | 0.13 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.059 ns | | | met |
 | switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
 
-Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench, reference_compensation by stability, ladder_section by reconstruction, and split_unit_length and core_drain_range by LVS. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
+Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench (397 failures), reference_compensation by stability (22.6 deg at tt), range4_capacitor by linearity (6.57 at ff_hot), and split_unit_length and core_drain_range by LVS. The channel bench runs the logic built with a start-up count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner; the count of 32 is checked by the logic testbench and by the power-up run. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
 
-The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.35 and 1.16 at tt, ss_cold and ff_hot. These are model figures, with parameters from block runs on the extracted core, printed by the model bench in the same CI run. That reading stands in signoff/pending.
+The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.34 and 1.16 at tt, ss_cold and ff_hot. These are model figures, with parameters from block runs on the extracted core, printed by the model bench in the same CI run. That reading stands in signoff/pending.
 
 The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
 
-The datasheet (doc/datasheet.rst) describes the design, its ports, timing, start-up, transfer function and calibration, its performance at every corner, the error budget and the layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core. doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png are drawn by doc/plot_model.py and doc/plot_dnl.py (`make datasheet`, which needs matplotlib) from the CI run of commit 5023e72.
+The datasheet (doc/datasheet.rst) describes the design, its ports, timing, start-up, transfer function and calibration, its performance at every corner, the error budget and the layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core. doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png are drawn by doc/plot_model.py and doc/plot_dnl.py (`make datasheet`, which needs matplotlib) from the CI run of commit c1d986e.
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
