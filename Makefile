@@ -13,7 +13,9 @@ COSIM := build/rtl/channel_cosim
 BENCH_COSIM := build/rtl/channel_cosim_bench
 MODEL_RUN := build/model/model_run
 # start-up count of the logic in the channel bench and the model run; the logic's own
-# count of 32 periods is the logic bench's and the power-up run's
+# count of 32 periods is the logic bench's and the power-up run's. It must be a multiple
+# of 4, so that the sequence starts on CapID 0, and benches/channel_post.py's FIRST_EDGE
+# and benches/channel.sp's pulses follow it.
 BENCH_STARTUP := 8
 
 .PHONY: all layout layout-plot channel plots datasheet range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean

@@ -2,7 +2,6 @@
 """Channel bench: the main sequence on the transistors and through the model at one corner."""
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -22,17 +21,11 @@ class BenchError(Exception):
     pass
 
 
-INITIAL = re.compile(r"^\.ic v\(xdut\.xbias\.held\).*\n\+ .*$", re.MULTILINE)
-
-
 def channel_deck(header, netlist, start):
     """benches/channel.sp with the corner's models and cells, the reference started at START."""
     with open(os.path.join(ROOT, "benches", "channel.sp")) as handle:
         title, body = handle.read().split("\n", 1)
-    if len(INITIAL.findall(body)) != 1 or sorted(start) != sorted(parameters.REFERENCE_NODES):
-        raise BenchError("channel.sp: reference .ic not found")
-    line = ".ic " + " ".join("v(xdut.%s)=%.6f" % (node, start[node]) for node in parameters.REFERENCE_NODES)
-    body = INITIAL.sub(line, body)
+    body = parameters.start_reference(body, start, "xdut.")
     return "%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body.replace("$ROOT", ROOT))
 
 

@@ -729,3 +729,17 @@ CI run time, second round
      one MIM unit a CapID in place of two (tests/faults/range4_capacitor.patch),
      which nearly doubles range 4's gain and halves its capacitance, both
      figures of the model, and is caught by linearity (2.662 at tt).
+
+dnl deck without the trim DAC
+   With the unpowered trim DAC taken out of the dnl deck, every sample
+   stopped with "unknown subckt ... trim_window_copy", because signoff brings
+   only the cells that a deck places, and the window-top copy is a subcircuit
+   of the trim DAC's file. The deck now includes that file, and the model's
+   threshold run drops the include, since its corner netlist holds the file.
+
+Channel start-up count off the CapID rotation
+   A channel bench built with a start-up count of 6 put slice 0 of the
+   sequence on CapID 2, so all 16 slices were counted as CapIDs out of order
+   (function_errors 16), although every code matched the run with 8. The
+   CapID rotation has four steps, so the count must be a multiple of 4; the
+   Makefile and model/model_run.sv say so, and the count stays at 8.

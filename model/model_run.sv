@@ -2,6 +2,7 @@
 
 module model_run #(
     // the logic's start-up count; the Makefile builds the run with the channel bench's
+    // count (BENCH_STARTUP), which must be a multiple of 4 so that slice 0 is on CapID 0
     parameter int STARTUP_PERIODS = 32
 );
 

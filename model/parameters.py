@@ -157,6 +157,18 @@ def trim_lines(code, sources=False):
 REFERENCE_NODES = ["xbias.held", "xbias.xloop.amp", "xbias.xloop.gate", "xbias.diode", "xbias.mirror"]
 
 
+def start_reference(text, start, instance=""):
+    """Deck text with its two-line reference .ic replaced by the voltages of START.
+
+    instance is the path of the trim DAC's parent in the deck, such as "xdut.".
+    """
+    initial = re.compile(r"^\.ic v\(" + re.escape(instance) + r"xbias\.held\).*\n\+ .*$", re.MULTILINE)
+    if len(initial.findall(text)) != 1 or sorted(start) != sorted(REFERENCE_NODES):
+        raise SimulationError("reference .ic not found")
+    line = ".ic " + " ".join(f"v({instance}{node})={start[node]:.6f}" for node in REFERENCE_NODES)
+    return initial.sub(line, text)
+
+
 def front_end(code, sources=False, start=None):
     """benches/front_end.inc with its trim set and its block includes left to the netlist.
 
@@ -165,11 +177,7 @@ def front_end(code, sources=False, start=None):
     with open(os.path.join(ROOT, "benches", "front_end.inc")) as handle:
         text = handle.read()
     if start is not None:
-        initial = re.compile(r"^\.ic v\(xbias\.held\).*\n\+ .*$", re.MULTILINE)
-        if len(initial.findall(text)) != 1 or sorted(start) != sorted(REFERENCE_NODES):
-            raise SimulationError("front_end.inc: reference .ic not found")
-        line = ".ic " + " ".join(f"v({node})={start[node]:.6f}" for node in REFERENCE_NODES)
-        text = initial.sub(line, text)
+        text = start_reference(text, start)
     trim = re.compile(r"^rtrim[0-4] .*$", re.MULTILINE)
     if len(trim.findall(text)) != 5:
         raise SimulationError("front_end.inc: trim lines not found")

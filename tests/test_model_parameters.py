@@ -298,6 +298,21 @@ class Decks(unittest.TestCase):
                       " reference_mirror", warm)
         self.assertNotIn("iin", warm)
 
+    def test_start_reference(self):
+        start = {node: 0.5 + k * 0.01 for k, node in enumerate(parameters.REFERENCE_NODES)}
+        with open(os.path.join(parameters.ROOT, "benches", "channel.sp")) as handle:
+            text = parameters.start_reference(handle.read(), start, "xdut.")
+        initial = [line for line in text.splitlines() if line.startswith(".ic")]
+        self.assertEqual(len(initial), 1)
+        self.assertIn("v(xdut.xbias.held)=0.500000", initial[0])
+        self.assertIn("v(xdut.xbias.mirror)=0.540000", initial[0])
+        self.assertNotIn("+ v(xdut.xbias.xloop.gate)=0.52", text)
+        # the channel deck's .ic is not front_end.inc's, and a missing node fails
+        with self.assertRaises(parameters.SimulationError):
+            parameters.start_reference(text, start)
+        with self.assertRaises(parameters.SimulationError):
+            parameters.start_reference(parameters.front_end(16), dict(list(start.items())[:4]))
+
     def test_warm_start_reads(self):
         names = [parameters.reference_name(node) for node in parameters.REFERENCE_NODES]
         log = "\n".join(f"{name} = {0.4 + k * 0.1}" for k, name in enumerate(names))
