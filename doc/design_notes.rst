@@ -722,7 +722,10 @@ CI run time, second round
      minutes on 8 cores): the channel bench about 42, the split runs 37, the
      dnl samples 29, the model bench 24 and the carry bench 12, with every row
      met as before. recon_ratio moved to 0.784, 0.837 and 0.818 with the
-     flash search's trtol.
+     flash search's trtol. Clean-clone runs of ad467f8 and 5b94487, whose
+     figures are identical, spent 179.4 and 186.5 CPU minutes: under
+     contention the split runs took 37 to 52 minutes and the channel bench 41
+     to 46, so the aim is not met reliably, and signoff/pending keeps it.
    - Model fault. The ladder fault was caught by the reconstruction row,
      which reran the model bench at three corners (about 21 CPU minutes). The
      circuit fault that moves a figure of the model is now range 4 drawn with

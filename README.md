@@ -21,7 +21,7 @@ are compared, digitized and reset.
 
 ## Results
 
-The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit c1d986e, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 169.6 CPU minutes (31 minutes on 8 cores). The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
+The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit c1d986e, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 169.6 CPU minutes (31 minutes on 8 cores). Two later clean-clone runs, of ad467f8 and 5b94487, gave the same figures and printed 179.4 and 186.5 CPU minutes, so the aim of 180 is not met reliably and stands in signoff/pending. The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
