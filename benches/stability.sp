@@ -1,4 +1,4 @@
-loop gain and phase margin of the reference, booster, flash buffer and window-top copy loops
+loop gain and phase margin of the reference, booster, flash buffer, window-top copy and int rail loops
 
 * every loop is opened by a zero-volt source vz_LOOP between the driving node
 * y_LOOP and the loaded node x_LOOP, with a current source iz_LOOP into x_LOOP.
@@ -17,9 +17,9 @@ vsupply vdd 0 {vdd}
 .include ../blocks/booster.sp
 
 * whole blocks
-* the loops below open subcircuits of flash and trim_dac, whose netlists come
+* the loops below open subcircuits of flash, trim_dac and integrator_bank, whose netlists come
 * only with an instance of each block. the flash also gives the window-top
-* tap. trim_dac and core take no part in any loop.
+* tap. trim_dac, core and integrator_bank take no part in any loop.
 xflash held held held held held held held held held held held held held held held held held held held held
 + 0 0 0 0 0 0 0 0 0 0
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
@@ -28,6 +28,9 @@ vheld held 0 {vdd*0.75}
 iflash ib_flash 0 10u
 xtrim 0 0 0 0 0 0 vtop_ref vdd vdd vdd vdd vdd vdd 0 vpre_ref trim_dac
 xcore vdd vdd vdd vdd vdd vdd ib_core vdd 0 core
+xbank vdd vdd vdd vdd vdd cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
++ 0 0 0 0 0 0 0 0 ib_bank vdd 0 integrator_bank
+ibank ib_bank 0 2u
 icore ib_core 0 5u
 
 * reference loop
@@ -37,6 +40,10 @@ rswitched vdd y_reference {1/(10e6*0.60e-12)}
 xreference x_reference y_reference vtop_ref mirror_ref vdd 0 trim_reference
 vz_reference x_reference y_reference dc 0 ac 1
 iz_reference 0 x_reference dc 0 ac 0
+
+* int rail and clamp gate for the booster loops' range outputs
+irail_hold ib_hold 0 2u
+xrail_hold ib_hold rail_hold rail_hold vclamp_hold vdd 0 bank_rail
 
 * booster loop with no signal
 xsplit_idle in_idle x_booster_idle vcas_idle idle0 idle1 idle2 idle3 idle4 0 splitter
@@ -50,16 +57,21 @@ ipedestal_idle in_idle 0 4.05u
 rline_idle in_idle line_idle 50
 cline_idle line_idle 0 10p
 isignal_idle line_idle 0 0
-xint_idle0 hold_idle0 vdd idle0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_idle1 hold_idle1 vdd idle1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle2 hold_idle2 vdd idle2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle3 hold_idle3 vdd idle3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle4 hold_idle4 vdd idle4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle0 hold_idle0 rail_hold idle0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_idle1 hold_idle1 rail_hold idle1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle2 hold_idle2 rail_hold idle2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_idle3 hold_idle3 rail_hold idle3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_idle4 hold_idle4 rail_hold idle4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vhold_idle0 hold_idle0 0 {vdd*0.75}
 vhold_idle1 hold_idle1 0 {vdd*0.75}
 vhold_idle2 hold_idle2 0 {vdd*0.75}
 vhold_idle3 hold_idle3 0 {vdd*0.75}
 vhold_idle4 hold_idle4 0 {vdd*0.75}
+xclamp_idle0 vdd vclamp_hold idle0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclamp_idle1 vdd vclamp_hold idle1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp_idle2 vdd vclamp_hold idle2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_idle3 vdd vclamp_hold idle3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_idle4 vdd vclamp_hold idle4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster loop at full scale
 xsplit_full in_full x_booster_full vcas_full full0 full1 full2 full3 full4 0 splitter
@@ -73,16 +85,21 @@ ipedestal_full in_full 0 4.05u
 rline_full in_full line_full 50
 cline_full line_full 0 10p
 isignal_full line_full 0 186u
-xint_full0 hold_full0 vdd full0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_full1 hold_full1 vdd full1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full2 hold_full2 vdd full2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full3 hold_full3 vdd full3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full4 hold_full4 vdd full4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full0 hold_full0 rail_hold full0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_full1 hold_full1 rail_hold full1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full2 hold_full2 rail_hold full2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_full3 hold_full3 rail_hold full3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_full4 hold_full4 rail_hold full4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vhold_full0 hold_full0 0 {vdd*0.75}
 vhold_full1 hold_full1 0 {vdd*0.75}
 vhold_full2 hold_full2 0 {vdd*0.75}
 vhold_full3 hold_full3 0 {vdd*0.75}
 vhold_full4 hold_full4 0 {vdd*0.75}
+xclamp_full0 vdd vclamp_hold full0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclamp_full1 vdd vclamp_hold full1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp_full2 vdd vclamp_hold full2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_full3 vdd vclamp_hold full3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_full4 vdd vclamp_hold full4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flash buffer at the window top and floor, loaded by its fifteen preamps
 xbuffer_top mux_top x_buffer_top y_buffer_top ib_top vdd 0 flash_buffer
@@ -185,10 +202,19 @@ iz_copy_sink 0 x_copy_sink dc 0 ac 0
 xload_copy_sink y_copy_sink stability_copy_load
 iload_copy_sink vdd y_copy_sink 3u
 
+* int rail of the integrator bank, opened between its amplifier and the replica's gate;
+* a closed int switch's gate hangs on the rail through its driver
+irail_bias ib_rail 0 2u
+xrail_loop ib_rail y_rail x_rail vclamp_rail vdd 0 bank_rail
+vz_rail x_rail y_rail dc 0 ac 1
+iz_rail 0 x_rail dc 0 ac 0
+rgate_rail x_rail gate_rail 2k
+cgate_rail gate_rail 0 70f
+
 .control
 set num_threads=1
 option klu
-set loops = ( reference booster_idle booster_full buffer_top buffer_floor copy_idle copy_source copy_sink )
+set loops = ( reference booster_idle booster_full buffer_top buffer_floor copy_idle copy_source copy_sink rail )
 
 * voltage injection
 ac dec 40 100 10g

@@ -1,4 +1,4 @@
-startup of the bias reference and the window-top copy on fast and slow supply ramps
+startup of the bias reference, the window-top copy and the int rail on fast and slow supply ramps
 
 .param tramp=1u
 
@@ -25,7 +25,9 @@ vsense_in load_in in 0
 cline_in load_in 0 10p
 xload_core load_core load_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_core load_core ib_core 0
-xload_bank load_bank load_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the integrator bank, idle, with its int rail regulator on the bias input
+xload_bank vdd vdd vdd vdd vdd cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
++ 0 0 0 0 0 0 0 0 load_bank vdd 0 integrator_bank
 vsense_bank load_bank ib_bank 0
 xload_range load_range load_range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_range load_range ib_range 0
@@ -52,7 +54,7 @@ xbias clk trim0 trim0 trim0 trim0 trim4 vtop in ib_core ib_bank ib_range ib_flas
 set num_threads=1
 * trtol 30 in place of 7 moves each settling time by under 0.01 us
 option klu reltol=1e-3 trtol=30
-save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
+save i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre) v(xload_bank.rail)
 set worst = 0
 
 foreach ramp 1 100
@@ -70,8 +72,8 @@ foreach ramp 1 100
   let last_miss = 0
   let settled = time ge tfinal
 
-  * last time that any bias, or the window-top copy, is more than 2 % from its final value
-  foreach branch i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre)
+  * last time that any bias, the window-top copy or the int rail is more than 2 % from its final value
+  foreach branch i(vsense_in) i(vsense_core) i(vsense_bank) i(vsense_range) i(vsense_flash) v(vpre) v(xload_bank.rail)
     let final = mean($branch * settled) / mean(settled)
     let error = abs($branch / final - 1)
     let late = (error gt 0.02) * time

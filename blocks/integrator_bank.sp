@@ -3,6 +3,55 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lengthn} ad={wn*0.29} as={wn*0.
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lengthp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+.subckt bank_nand a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends
+
+* int rail and clamp gate
+* drive and rail are joined in integrator_bank and kept apart only to open the loop in
+* the stability testbench.
+.subckt bank_rail ib_bank drive rail vclamp vdd vss
+
+* bias, 2 ua in
+xbiasdiode ib_bank ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for a 1:1 mirror
+xbiasmirror nbias ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasclamp vclamp ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 1 ua
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* idle level, 5/9 of vdd
+* the outputs idle at a fixed share of vdd, low enough for the switches to stay saturated
+* past the window top at 1.89 v and high enough for the cascodes at 1.71 v.
+xdiv1 vdd div1 vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 180 kohm a unit, 1 ua
+xdiv2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv4 div3 level vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv5 level div5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv8 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdiv9 div8 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* rail amplifier
+* an amplifier holds a replica int switch, at range 0's density, with its source on the
+* idle level. the rail's capacitor takes the gate charge of each handover.
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 ua, the rail supplies 1.5 ua of gate charge
+xinlevel mirror level tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinreplica drive replica tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, the rail reaches within 0.1 v of vdd at ss_cold
+xloadrail drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrailcap vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pf, dominant pole, 15 mv dip at a handover
+xreplica vdd rail replica vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.35 as=0.35 pd=3.08 ps=3.08  $ 0.5 ua, range 0's density
+xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5 ua, two thirds from the clamp replica
+
+* clamp gate
+* the clamp replica sits at the idle level, so a clamp leaks its width's share of 1 ua,
+* 20 na for range 0, at every corner
+xclampreplica vclamp vclamp replica vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.58 ps=800.58
+.ends
+
 .subckt integrator_bank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
 + int0 int1 int2 int3 rst0 rst1 rst2 rst3 ib_bank vdd vss
 
@@ -55,72 +104,96 @@ xreset42 cap42 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 xreset43 cap43 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * int switches, common gate
-xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice as wide for range 0, body effect holds out0 near 1.15 v
+* widths follow each range's share of the current, so every switch runs at range 0's
+* density and every output idles at the replica's level
+xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint01 cap01 gate1 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint02 cap02 gate2 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint03 cap03 gate3 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ saturated with the capacitor down to the window top
+xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint11 cap11 gate1 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint12 cap12 gate2 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint13 cap13 gate3 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint20 cap20 gate0 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint21 cap21 gate1 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint22 cap22 gate2 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint23 cap23 gate3 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint30 cap30 gate0 out3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint31 cap31 gate1 out3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint32 cap32 gate2 out3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint33 cap33 gate3 out3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint40 cap40 gate0 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint41 cap41 gate1 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint42 cap42 gate2 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint43 cap43 gate3 out4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint20 cap20 gate0 out2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint21 cap21 gate1 out2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint22 cap22 gate2 out2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint23 cap23 gate3 out2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint30 cap30 gate0 out3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twice range 0's density, so range 4's full scale keeps out4 up
+xint31 cap31 gate1 out3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint32 cap32 gate2 out3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint33 cap33 gate3 out3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint40 cap40 gate0 out4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint41 cap41 gate1 out4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint42 cap42 gate2 out4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint43 cap43 gate3 out4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control buffers
-* The int chain is five stages longer than the reset one, so a reset device is off before
-* its switch closes. The last int stage pulls up hard and down slowly, so the next switch
-* closes before the old one opens and no slice current reaches a clamp.
+* The old switch opens at the edge and the new one closes two stages later, so no switch
+* carries charge back into the capacitor that just integrated.
 xrst0 rst0 rstn0 vdd vss bank_inverter wn=0.84 wp=1.68  $ one stage, five reset gates
 xintstage0a int0 intn0 vdd vss bank_inverter  $ minimum, the bridge sees one small gate
-xintstage0b intn0 intd0 vdd vss bank_inverter
-xintstage0c intd0 intdd0 vdd vss bank_inverter
-xintstage0d intdd0 intddd0 vdd vss bank_inverter
-xintstage0e intddd0 intdn0 vdd vss bank_inverter wn=0.84 wp=0.84  $ strong pull-down for a fast rise at the gate
-xintstage0f intdn0 gate0 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3  $ 0.2 ns rise, about 1.5 ns fall
+xintstage0b intn0 intb0 vdd vss bank_inverter
+xintstage0c intb0 intc0 vdd vss bank_inverter
+xintstage0d intc0 intl0 vdd vss bank_inverter
+xintstage0e intb0 intl0 gaten0 vdd vss bank_nand  $ closes late, opens early
+xintstage0f gaten0 gate0 rail vss bank_inverter wn=0.84 wp=3  $ on the int rail
 xrst1 rst1 rstn1 vdd vss bank_inverter wn=0.84 wp=1.68
 xintstage1a int1 intn1 vdd vss bank_inverter
-xintstage1b intn1 intd1 vdd vss bank_inverter
-xintstage1c intd1 intdd1 vdd vss bank_inverter
-xintstage1d intdd1 intddd1 vdd vss bank_inverter
-xintstage1e intddd1 intdn1 vdd vss bank_inverter wn=0.84 wp=0.84
-xintstage1f intdn1 gate1 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage1b intn1 intb1 vdd vss bank_inverter
+xintstage1c intb1 intc1 vdd vss bank_inverter
+xintstage1d intc1 intl1 vdd vss bank_inverter
+xintstage1e intb1 intl1 gaten1 vdd vss bank_nand
+xintstage1f gaten1 gate1 rail vss bank_inverter wn=0.84 wp=3
 xrst2 rst2 rstn2 vdd vss bank_inverter wn=0.84 wp=1.68
 xintstage2a int2 intn2 vdd vss bank_inverter
-xintstage2b intn2 intd2 vdd vss bank_inverter
-xintstage2c intd2 intdd2 vdd vss bank_inverter
-xintstage2d intdd2 intddd2 vdd vss bank_inverter
-xintstage2e intddd2 intdn2 vdd vss bank_inverter wn=0.84 wp=0.84
-xintstage2f intdn2 gate2 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage2b intn2 intb2 vdd vss bank_inverter
+xintstage2c intb2 intc2 vdd vss bank_inverter
+xintstage2d intc2 intl2 vdd vss bank_inverter
+xintstage2e intb2 intl2 gaten2 vdd vss bank_nand
+xintstage2f gaten2 gate2 rail vss bank_inverter wn=0.84 wp=3
 xrst3 rst3 rstn3 vdd vss bank_inverter wn=0.84 wp=1.68
 xintstage3a int3 intn3 vdd vss bank_inverter
-xintstage3b intn3 intd3 vdd vss bank_inverter
-xintstage3c intd3 intdd3 vdd vss bank_inverter
-xintstage3d intdd3 intddd3 vdd vss bank_inverter
-xintstage3e intddd3 intdn3 vdd vss bank_inverter wn=0.84 wp=0.84
-xintstage3f intdn3 gate3 vdd vss bank_inverter wn=0.42 lengthn=1.5 wp=3
+xintstage3b intn3 intb3 vdd vss bank_inverter
+xintstage3c intb3 intc3 vdd vss bank_inverter
+xintstage3d intc3 intl3 vdd vss bank_inverter
+xintstage3e intb3 intl3 gaten3 vdd vss bank_nand
+xintstage3f gaten3 gate3 rail vss bank_inverter wn=0.84 wp=3
 
-* clamp bias, 2 ua replica
-xbiasdiode ib_bank ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for a 1:1 mirror
-xbiasmirror vclamp ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica vclamp vclamp knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one eighth of a clamp
-xknee knee knee vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, puts the knee at 0.72 to 0.87 v
+* catches
+* one a capacitor, gated with its int switch, so only the capacitor that integrates is
+* caught. a catch from vdd at the int gate level stops an overloaded capacitor about a
+* switch's vgs under the rail, where the switch in series still holds its output near the
+* idle level, so the next capacitor pays no step. at the window top it leaks under 10 na.
+xcatch00 vdd gate0 cap00 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch01 vdd gate1 cap01 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch02 vdd gate2 cap02 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch03 vdd gate3 cap03 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch10 vdd gate0 cap10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch11 vdd gate1 cap11 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch12 vdd gate2 cap12 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch13 vdd gate3 cap13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch20 vdd gate0 cap20 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch21 vdd gate1 cap21 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch22 vdd gate2 cap22 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch23 vdd gate3 cap23 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch30 vdd gate0 cap30 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch31 vdd gate1 cap31 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch32 vdd gate2 cap32 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch33 vdd gate3 cap33 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch40 vdd gate0 cap40 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch41 vdd gate1 cap41 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch42 vdd gate2 cap42 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcatch43 vdd gate3 cap43 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* int rail and clamp gate
+xrail ib_bank rail rail vclamp vdd vss bank_rail
 
 * clamps
-xclamp0 vdd vclamp out0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ over 120 ua at 0.7 v, under 10 na at the window top
-xclamp1 vdd vclamp out1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclamp2 vdd vclamp out2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclamp3 vdd vclamp out3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclamp4 vdd vclamp out4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclamp0 vdd vclamp out0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclamp1 vdd vclamp out1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp2 vdd vclamp out2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp3 vdd vclamp out3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp4 vdd vclamp out4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * route loads
 cwire_gate0 gate0 vss 10f
@@ -128,4 +201,5 @@ cwire_gate1 gate1 vss 10f
 cwire_gate2 gate2 vss 10f
 cwire_gate3 gate3 vss 10f
 cwire_vclamp vclamp vss 10f
+cwire_rail rail vss 10f
 .ends
