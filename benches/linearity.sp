@@ -18,7 +18,8 @@ five-point linearity of every range, and charge taken by short pulses at the top
 * pulses, then its top charge at 50, 10, 50, 20 and 50 ns. The pulse before a slice sets
 * how much charge spills into it, so the 50 ns pulse that the short ones are held
 * against and both short pulses follow a 50 ns pulse of the same charge, and every
-* range starts after a 50 ns pulse.
+* range starts after a 50 ns pulse. Range 4 has no range after it and ends on its
+* 20 ns pulse.
 iin line vss pwl(0 0
 + 1002.5n 0 1003.5n {charge00/50n} 1052.5n {charge00/50n} 1053.5n 0
 + 1102.5n 0 1103.5n {charge01/50n} 1152.5n {charge01/50n} 1153.5n 0
@@ -68,8 +69,7 @@ iin line vss pwl(0 0
 + 5502.5n 0 5503.5n {charge44/50n} 5552.5n {charge44/50n} 5553.5n 0
 + 5602.5n 0 5603.5n {charge44/10n} 5612.5n {charge44/10n} 5613.5n 0
 + 5702.5n 0 5703.5n {charge44/50n} 5752.5n {charge44/50n} 5753.5n 0
-+ 5802.5n 0 5803.5n {charge44/20n} 5822.5n {charge44/20n} 5823.5n 0
-+ 5902.5n 0 5903.5n {charge44/50n} 5952.5n {charge44/50n} 5953.5n 0)
++ 5802.5n 0 5803.5n {charge44/20n} 5822.5n {charge44/20n} 5823.5n 0)
 cline line vss 10p
 rline line in 50
 
@@ -173,7 +173,7 @@ foreach length 1.2u 1.1u
 end
 
 * record
-tran 0.1n 6160n 0 2n
+tran 0.1n 6060n 0 2n
 linearize v(vdd) v(cap00) v(cap01) v(cap02) v(cap03) v(cap10) v(cap11) v(cap12) v(cap13) v(cap20) v(cap21) v(cap22) v(cap23) v(cap30) v(cap31) v(cap32) v(cap33) v(cap40) v(cap41) v(cap42) v(cap43)
 let time = time - 800n
 set wr_singlescale

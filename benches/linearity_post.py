@@ -10,12 +10,13 @@ RANGES = 5
 POINTS = 5
 FIRST_SLICE = 2
 # slices of each range in order, as (point, pulse length): its five charges, then its top
-# charge as the 50 ns pulse that the short ones are held against, 10 ns, 50 ns, 20 ns and
-# 50 ns, so that each of the three follows a 50 ns top pulse and the next range a 50 ns one
+# charge as the 50 ns pulse that the short ones are held against, 10 ns, 50 ns and 20 ns,
+# so that each of the three follows a 50 ns top pulse, and one more 50 ns top pulse
+# before the next range
 BLOCK = [(0, 50e-9), (1, 50e-9), (2, 50e-9), (3, 50e-9), (4, 50e-9),
          (4, 50e-9), (4, 10e-9), (4, 50e-9), (4, 20e-9), (4, 50e-9)]
 SHORT = [10e-9, 20e-9]
-REFERENCE_SLICE = 5
+REFERENCE_INDEX = 5
 # share of the input that reaches each range; the booster's two diode units take the rest
 SHARES = [8 / 18, 4 / 18, 2 / 18, 1 / 18, 1 / 18]
 FLOOR = 15e-15
@@ -25,7 +26,8 @@ def schedule():
     """(slice, range, point, pulse length) of every pulse; slice n integrates on CapID n mod 4."""
     plan = []
     for r in range(RANGES):
-        for j, (point, length) in enumerate(BLOCK):
+        block = BLOCK if r < RANGES - 1 else BLOCK[:-1]
+        for j, (point, length) in enumerate(block):
             plan.append((FIRST_SLICE + len(BLOCK) * r + j, r, point, length))
     return plan
 
@@ -92,13 +94,14 @@ def theft(reference_drop, drop, range_gain, share):
 
 
 def check_window(drops, supply, r):
-    # range 4's top point is the specified full scale, and a range 4 that cannot hold it must
+    # range 4 runs up to the specified full scale, and a range 4 that cannot hold it must
     # fail the fit rather than stop the run
     low, high = supply / 6, supply / 3
-    judged = drops[:-1] if r == RANGES - 1 else drops
-    outside = [d for d in judged if not low <= d <= high]
+    if r == RANGES - 1:
+        high = float("inf")
+    outside = [f"{d:.4f}" for d in drops if not low <= d <= high]
     if outside:
-        raise ValueError(f"range {r}: held drops {outside} lie outside the window {low:.3f} to {high:.3f} V")
+        raise ValueError(f"range {r}: held drops {', '.join(outside)} V lie outside the window {low:.3f} to {supply / 3:.3f} V")
 
 
 def figures(data, charges):
@@ -121,7 +124,7 @@ def figures(data, charges):
         worst_ratio = max(worst_ratio, ratio)
 
         # the top charge at 50 ns after a smaller charge, against the same after itself
-        reference = drops[(block[REFERENCE_SLICE], r)]
+        reference = drops[(block[REFERENCE_INDEX], r)]
         result[f"top_repeat_fc_{r}"] = theft(reference, points[-1], range_gain, SHARES[r]) * 1e15
         for j, (_, length) in enumerate(BLOCK):
             if length in SHORT:

@@ -479,6 +479,77 @@ Straddling pulse
    within 16 fC of 2 pC at tt, 23 fC at ss_cold and 6 fC at ff_hot, against
    half a bin plus 1 % (71, 77 and 67 fC).
 
+Linearity charges at the corner
+   The linearity bench drove fixed charges, spread over each range's span at
+   tt. Where the MIM capacitors are low the ranges gain more, and at the
+   ss_rc_low crossing range 3's top charge held 0.619 V, past the 0.570 V
+   window top, where that range is never read and its INT switch leaves
+   saturation. The bench read 1.017 there. At ff_hot ranges 2 and 3 ended at
+   0.656 and 0.661 V against a 0.630 V window top.
+
+   The bench now measures each range in its second warm-start run, which holds
+   an empty slice and then pulses of 0.25 to 8 pC, doubling from slice to
+   slice. Range 0 is taken as the straight line through the empty slice and
+   0.25 pC, and range r through the pulses of 0.25 pC times 2^r and twice
+   that, both in the lower half of its window. The five charges of ranges 0 to
+   3 then run from a tenth to nine tenths of the window (held drop vdd/6 to
+   vdd/3), and those of range 4 from a tenth of its window to the specified
+   9 pC, which its window holds at every corner. The deck writes the charges
+   to linearity_charges.txt, and the post script fails if a held drop lies
+   outside its window, range 4's 9 pC excepted, so that a range 4 short of
+   full scale fails the fit and not the run. The first slice after a restart
+   holds 20 mV more pedestal than the later ones at ss_cold, so the probe
+   starts at slice 2. The top drops land 2 to 8 mV under nine tenths of the
+   window at tt and 7 to 13 mV under it at ss_cold, because each line is drawn
+   through the lower half of the window. The probe moves the reference that
+   the run reads by about 1e-5 at tt.
+
+Short pulses at the window tops
+   Each range's top charge is also driven as aligned 10 and 20 ns pulses, and
+   each is read against a 50 ns pulse of the same charge on the range's held
+   drop. The difference is converted with the range's gain from the fit and
+   its share of the input (8, 4, 2, 1 and 1 of 18) into charge at the range's
+   own capacitor (theft_fc, with per-range figures beside it). A pulse spills
+   a part of itself into the next slice that depends on its length: with the
+   reference 50 ns pulse after the 20 ns one, range 4's top read 5.3 fC more
+   after a 50 ns pulse of a smaller charge than the reference did at tt. Both
+   short pulses and their reference now follow a 50 ns pulse of the same
+   charge, and every range starts after a 50 ns pulse, as before, so ranges 0
+   to 3 take ten slices and range 4 nine. The top pulse that follows the
+   smaller charge then reads within 0.9 fC of the reference at the locked
+   corners and 2.1 fC at ss_rc_low (top_repeat_fc).
+
+   The planted fault range4_capacitor is still caught by linearity. The probe
+   finds range 4's doubled gain and moves its lower charges down, but the top
+   charge stays at 9 pC, which holds 0.76 V on the faulty range, and the fit
+   reads 5.92 at tt.
+
+   On the bank as it stands the row misses at every corner. The worst figure
+   is range 1 at 10 ns at tt and ss_cold, and range 4 at 10 ns at ff_hot. A
+   copy of the deck at ss_cold that saved the range outputs and probe currents
+   (with the reference after the 20 ns pulse) showed out1 falling to 0.846 V
+   during the 10 ns pulse against 0.913 V during the 50 ns one. Range 1's probe
+   passed 7 fC less in the 10 ns slice, and the rest of its loss lies between
+   out1 and the capacitor. The signal_theft row stands in signoff/pending
+   until the range outputs are redesigned.
+
+   The figures below come from `signoff sim signoff/lipsplitcolumn.toml
+   linearity --corner CORNER -j 1` at each locked corner and `signoff sim
+   signoff/extra/crossings.toml linearity --corner ss_rc_low -j 1`, extracted
+   core and schematic bank, before and after the change. The CPU time is the
+   user time of each command, with the bench before and after run side by
+   side on the shared machine. Most of the increase is the longer record
+   (6.06 us in place of 3.66 us).
+
+   ==========  ==============  ========  ===============  ==========
+   Corner      error_ratio     theft_fc  Worst theft      CPU s
+   ==========  ==============  ========  ===============  ==========
+   tt          0.497 to 0.364  11.4      range 1, 10 ns   60 to 95
+   ss_cold     0.628 to 0.612  28.7      range 1, 10 ns   72 to 105
+   ff_hot      0.783 to 0.400  4.8       range 4, 10 ns   76 to 117
+   ss_rc_low   1.017 to 0.584  11.1      range 1, 10 ns   70 to 98
+   ==========  ==============  ========  ===============  ==========
+
 Block bench run time
    The block benches took about 280 of the 400 CPU minutes of a CI run, most
    of it in the front-end benches, whose capacitor rotation switches every node

@@ -168,10 +168,19 @@ class LinearityRecord(unittest.TestCase):
         self.assertIn("range 2", result.stderr)
 
     def test_range4_past_full_scale_is_judged(self):
-        # range 4 at twice its gain takes 9 pC past the window, which the fit must show
+        # range 4's fourth charge 0.25 V high, past the window top, must fail the fit and not stop the run
         charges = place_charges()
-        figures = post_figures(charges, bend=(4, 4, 0.2))
+        figures = post_figures(charges, bend=(4, 3, 0.25))
         self.assertGreater(figures["error_ratio_4"], 1)
+
+    def test_range4_bottom_outside_window_fails(self):
+        charges = place_charges()
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(os.path.join(folder, "linearity.txt"), charges, bend=(4, 0, -0.05))
+            write_charges(os.path.join(folder, "linearity_charges.txt"), charges)
+            result = run_post(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("range 4", result.stderr)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
