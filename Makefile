@@ -1,6 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/lipsplitcolumn.toml
 CROSSED := signoff/extra/crossings.toml
+FRONT_END := signoff/extra/front_end.toml
 CORNER ?= tt
 CHANNEL_LOG := build/signoff/lipsplitcolumn.sim.channel/spec/channel/$(CORNER)/command.log
 CROSSINGS := ss_1v89_0c ss_1v71_85c ff_1v71_85c ff_1v89_0c ss_rc_low ff_rc_high tt_1v71_rc_low
@@ -18,7 +19,7 @@ MODEL_RUN := build/model/model_run
 # and benches/channel.sp's pulses follow it.
 BENCH_STARTUP := 8
 
-.PHONY: all layout layout-plot channel plots datasheet range-trip crossings power-up logic-bench model-run reconstruction agreement unit test pending clean
+.PHONY: all layout layout-plot channel plots datasheet range-trip crossings power-up front-end-lag logic-bench model-run reconstruction agreement unit test pending clean
 
 all: $(COSIM) $(BENCH_COSIM) $(MODEL_RUN) layout
 
@@ -70,6 +71,10 @@ crossings: all
 # the whole channel from a supply ramp
 power-up: all
 	signoff sim $(CROSSED) power_up --corner $(CORNER)
+
+# lag from the line to the range capacitors and recovery after 9 pC, at the locked corners
+front-end-lag: all
+	signoff sim $(FRONT_END) front_end_lag --corner tt,ss_cold,ff_hot -j 1 --out build/front_end_lag
 
 # self-checking logic testbench and reset test
 logic-bench: build/logic/channel_logic_tb
