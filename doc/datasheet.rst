@@ -135,6 +135,71 @@ Timing
    * - 50 to 100 ns
      - sensing nodes precharged to the copy of the window top
 
+Input timing
+------------
+
+A pulse first draws on the line's 10 pF and the node `in`, and the booster
+then raises the unit gates until the splitter carries it, so its charge reaches
+the range capacitors later than it leaves the line. The table gives the delay
+from the centroid of the current through the line's 50 ohm to the centroid of
+the signal current into the capacitor that reads the pulse, and the time from
+the end of the pulse until that capacitor holds 99 % of what it holds at the
+end of the slice. Both fall as the signal current rises, because the units'
+transconductance rises with it. The figures come from `make front-end-lag`
+(benches/front_end_lag.sp at commit 79c6046, extracted core, other blocks as
+schematics), with every pulse starting 2.5 ns after the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Range read
+     - Lag (ns) at tt, ss_cold, ff_hot
+     - 99 % after the pulse's end (ns)
+   * - 0.3 pC in 10 ns
+     - 0
+     - 15.5, 13.7, 18.6
+     - 34, 28, 51
+   * - 0.2 pC in 50 ns
+     - 0
+     - 21.7, 20.5, 23.4
+     - at least 40, 36, 42
+   * - 2 pC in 50 ns
+     - 2
+     - 10.1, 9.7, 10.9
+     - 22, 19, 28
+   * - 9 pC in 50 ns
+     - 4
+     - 5.4, 5.7, 5.5
+     - 11, 10, 12
+
+Measured from the source's own centroid, the lag is 2.3 to 7.1 ns longer (for
+example 19.4, 16.9 and 24.1 ns for the 10 ns pulse). A 0.2 pC pulse of 50 ns
+is still arriving when its slice ends, so its 99 % times are lower bounds.
+
+Almost no charge reaches a capacitor in the first 10 ns of a pulse. The line
+and `in` give up the charge at first, range 0's output rises by up to 24 mV
+(tt), and range 0's capacitor receives slightly less than its pedestal
+current. The share of the
+slice's final signal on it 2, 3, 5 and 8 ns after the pulse starts is -0.02,
+-0.12, -0.62 and -2.0 % for 0.3 pC in 10 ns and -0.003, -0.02, -0.14 and
+-0.51 % for 0.5 pC in 50 ns at tt. At ff_hot it is -0.02, -0.11, -0.57 and
+-1.9 %, and -0.004, -0.02, -0.14 and -0.51 %. The dip is deepest about 12 ns
+after the start (-3.9 % at tt and -4.2 % at ff_hot for the 10 ns pulse), and
+the 10 ns pulse's signal reaches half its final value about 25 ns (tt) and
+27 ns (ff_hot) after it starts.
+
+Charge is kept, so a share of a pulse that misses its slice is read in the
+next one, and there is no dead time. The clock is aligned so that the
+detector's pulses start at the INT crossover, 2 to 3 ns after the rising edge.
+A 0.3 pC pulse must then end 28 ns (ss_cold) to 51 ns (ff_hot) before the
+next crossover, and 9 pC 10 to 12 ns before it, to leave less than 1 % of its
+charge in the next slice. An aligned 50 ns pulse ends 53.5 ns after the edge, and what it leaves in the
+next slice is the carry of the carry and carry_sweep rows. The straddle row
+bounds the error of a pulse that crosses a boundary: 2 pC centred on the
+crossover is read from both slices within 0.32, 0.38 and 0.13 of half a bin
+plus 1 % (CI run of c1d986e).
+
 Start-up
 --------
 
@@ -269,6 +334,12 @@ The planted faults were caught in the same run: capid_label by logic_bench
 range4_capacitor, which draws range 4 with one MIM unit a CapID and so moves
 its gain and capacitance in the model, by linearity (6.57 at ff_hot), and in
 the core configuration split_unit_length and core_drain_range by LVS.
+ladder_section, which draws the flash ladder's section between taps t7 and t8
+two units long, so that code 7 is two steps wide, moves the model's flash
+thresholds and is caught by the reconstruction row. It came after that CI run
+and was checked with `signoff sim signoff/lipsplitcolumn.toml model --corner
+tt` on a patched copy of commit 79c6046 (extracted core): recon_ratio 1.397,
+with flash_dnl_lsb 0.695, against 0.784 and 0.008 unpatched.
 
 Error budget
 ------------
@@ -311,6 +382,14 @@ come from the CI run of commit c1d986e.
        7 fC) where range 0 just overloads at ff_hot (carry_sweep)
      - not corrected; the sweep's pulses follow empty slices
      - 0.43 for 2 pC at ff_hot; 1.2 for 0.7 pC at ff_hot
+   * - carry after a large pulse
+     - the slice after 9 pC reads 0.92 to 1.19 % of it low on range 4, which
+       stays in its window; range 0, whose output step adds a positive carry,
+       reads 28 to 39 fC low (`make front-end-lag`, extracted core); the
+       model's input_carry is -0.66 to -1.15 % over the ranges and corners
+     - not corrected; the sweep's pulses follow empty slices
+     - 1.0 to 1.45 for a pulse read on range 0 right after 9 pC; 0.3 to 0.4
+       on range 4
    * - noise
      - 0.86 to 0.89 fC rms (.noise estimate)
      - stays
@@ -334,7 +413,22 @@ come from the CI run of commit c1d986e.
 The model's recon_ratio holds quantization, the measured thresholds and the
 top codes together. The curvature of the gain, the carry of pulses in a
 stream, noise and mismatch DNL lie outside the model's sweep and add to it on
-a real chip. Near the overload of range 0 the carry alone exceeds the
+a real chip.
+
+A pulse right after a large one reads low by about 1 % of the large pulse's
+charge, on every range alike. At the end of a large pulse the booster drives
+the unit gate bus vg below its rest level, 25 to 33 mV below it at the start
+of the next slice, with the cascode bias 29 to 55 mV above its own, and both
+take about 50 ns to return. The charge that the units' gates and drains take
+up meanwhile (83 to 107 fC after 9 pC) is drawn from `in` by the input sink
+in place of range current. The sink's current does not move (3.56 uA at tt in a scratch copy of the
+deck with a probe on the sink),
+and the line and `in` are back at rest by then (the line holds 0.1 to
+7.8 fC). A small pulse right after 9 pC therefore reads 28 to 39 fC low on range 0, 1.0
+to 1.45 range 0 bins, against one bin allowed. After 2 pC the same term is
+about 20 fC, and range 0's own output step outweighs it. The model carries
+the term as input_carry, so a reconstruction that knows the previous slice's
+charge can take most of it out. The one in this datasheet does not. Near the overload of range 0 the carry alone exceeds the
 allowance at ff_hot, which is the missed carry_sweep row. doc/dnl.png shows
 the DNL of every code over the ten mismatch samples, and
 doc/reconstruction_error.png the ratio of error to allowance over the sweep at

@@ -48,6 +48,33 @@ Reset against INT timing
    still holds at full scale (unit drain 0.185 V above `in`, out0 at 0.7 V, vg
    at 1.40 V against its 1.41 V limit).
 
+Negative carry after a large pulse
+   The slice after 9 pC read about 1 % of it low on every range. A scratch
+   copy of the front-end deck at tt, with a probe on the input sink, showed
+   the sink steady at 3.56 uA, the trim DAC's mirror within 0.05 mV and `in`
+   and the line within 0.4 mV of rest at the next slice's start. The unit
+   gate bus vg sat 31 mV low and the cascode bias 43 mV high, both returning
+   over about 50 ns, and the range outputs together carried 1.1 uA of their
+   3.1 uA pedestal at the slice start. At the end of the pulse `in`
+   overshoots by 18 mV while vg is still high, and the booster drives vg past
+   its rest level. The charge that the units take up as vg and the cascode
+   bias return is drawn by the sink in place of range current. It is stated
+   in the datasheet's error budget and not reduced, because any change to
+   the booster means redrawing the core and rerunning the split, linearity
+   and carry rows.
+
+Charge reaches the capacitors late
+   The lag from the line to the range capacitors was not measured until the
+   front-end lag bench (signoff/extra/front_end.toml). Its centroid delay is
+   13.7 to 23.4 ns for small pulses and 5.4 to 5.7 ns for 9 pC over the three
+   corners. For the first 10 ns of a pulse the line and `in` give the
+   charge, range 0's output rises by up to 24 mV and its capacitor gets
+   slightly less than its pedestal current (-2 % of a 10 ns, 0.3 pC pulse's
+   signal 8 ns after it starts). A first scratch deck drew the 10 ns pulse
+   with an 8 ns flat top, 0.27 pC in place of 0.3 pC, which its pin charge
+   showed. The bench's flat top is 9 ns between 1 ns ramps, so the pulse is
+   10 ns wide at half height, as the 50 ns pulses of the other benches are.
+
 Bias
 ----
 
@@ -746,3 +773,15 @@ Channel start-up count off the CapID rotation
    (function_errors 16), although every code matched the run with 8. The
    CapID rotation has four steps, so the count must be a multiple of 4; the
    Makefile and model/model_run.sv say so, and the count stays at 8.
+
+Model fault with a code of no width
+   A first fault for the reconstruction row wired flash comparator 7 to tap
+   t7 in place of t8, so that code 7 had no width. The model bench stopped at
+   its check that the flash thresholds rise ("thresholds do not rise"), and
+   the row had no value rather than a moved figure. The fault now draws the
+   ladder section between t7 and t8 two units long
+   (tests/faults/ladder_section.patch), which the model takes as a code two
+   steps wide. At tt on a patched copy the model bench reads recon_ratio
+   1.397 and flash_dnl_lsb 0.695 (trim code 18), against 0.784 and 0.008
+   (code 19) unpatched. Its entry reruns the model bench at three corners in
+   CI, about 6 CPU minutes each at tt.

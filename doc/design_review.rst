@@ -5,8 +5,9 @@ The architecture was reviewed before design work by reviewers who saw only the
 specification and the plan. Each row below is a failing case that they showed,
 with the change that the plan took and the run that covers it. Rows R1 to R10
 come from the first review, rows S1 and S2 from a second reading of the plan,
-and rows C1 to C9 from a review of the first whole channel, which read the
-netlists, the CI waveforms and longer runs of the channel deck.
+rows C1 to C9 from a review of the first whole channel, which read the
+netlists, the CI waveforms and longer runs of the channel deck, and rows D1 to
+D5 from a review of the channel as landed with its drawn core and model.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +225,45 @@ netlists, the CI waveforms and longer runs of the channel deck.
        and carry at ff_rc_high (1.72 %). Both stay in signoff/pending, not
        mended. Every other figure holds at every crossing.
      - `make crossings` (signoff/extra/crossings.toml), outside CI
+   * - D3
+     - The circuit fault meant to move a figure of the model (range 4 drawn
+       with one MIM unit a CapID) is caught by linearity, a transistor row, so
+       no run shows a model figure moving.
+     - medium
+     - A second circuit fault, tests/faults/ladder_section.patch, draws the
+       flash ladder's section between taps t7 and t8 two units long. Two-point
+       calibration cannot remove a code twice as wide, and the model takes
+       its flash thresholds from the faulty flash. The fault's entry fails
+       the reconstruction row.
+     - model bench at tt on a patched copy (`signoff sim
+       signoff/lipsplitcolumn.toml model --corner tt`, extracted core):
+       recon_ratio 1.397 against 0.784 unpatched; the [[fault]] entry at
+       every corner in CI
+   * - D4
+     - A large pulse takes about 0.75 % of its charge out of the next slice,
+       about 67 fC after 9 pC, more than two range 0 bins. The model's
+       input_carry predicts it, but its cause was written nowhere.
+     - medium
+     - The booster leaves the unit gate bus 25 to 33 mV low and the cascode
+       bias 29 to 55 mV high at the next slice's start, and as they return
+       the units take up 83 to 107 fC that the input sink draws in place of
+       range current. The sink, the line and `in` are at rest. The cost is
+       stated in the datasheet's error budget (1.0 to 1.45 range 0 bins for
+       a small pulse right after 9 pC). Not reduced, because a change to the
+       booster means redrawing the core and rerunning the split, linearity
+       and carry rows.
+     - `make front-end-lag` (signoff/extra/front_end.toml, extracted core):
+       after_large_range4_pct -1.13, -1.19 and -0.92 % and after_large_fc
+       -39, -36 and -28 fC at tt, ss_cold and ff_hot; carry sweep at 4 and
+       9 pC
+   * - D5
+     - The front end lags the line by 12 to 15 ns, so a pulse that ends late
+       in a slice puts a share of itself into the next one. Charge is kept,
+       but the lag was stated nowhere and the model has none.
+     - medium
+     - The datasheet states the lag (13.7 to 23.4 ns for small pulses, 5.4
+       to 5.7 ns for 9 pC, centroid to centroid from the line's resistor),
+       the shape of the first 8 ns and the clock alignment. The model does
+       not carry the lag yet.
+     - `make front-end-lag` at tt, ss_cold and ff_hot (pin_lag, settle and
+       shape figures); straddle row
