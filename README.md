@@ -47,7 +47,7 @@ The figures below come from one `.ci/run` (that is, `make test`) on a clean clon
 | flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.059 ns | | | met |
 | switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
 
-Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench (397 failures), reference_compensation by stability (22.6 deg at tt), range4_capacitor by linearity (6.57 at ff_hot), and split_unit_length and core_drain_range by LVS. The channel bench runs the logic built with a start-up count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner; the count of 32 is checked by the logic testbench and by the power-up run. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
+Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench (397 failures), reference_compensation by stability (22.6 deg at tt), range4_capacitor by linearity (6.57 at ff_hot), and split_unit_length and core_drain_range by LVS. ladder_section, added after that run, draws one flash ladder section two units long and is caught by the reconstruction row (recon_ratio 1.397 against 0.784 at tt, model bench on a patched copy of 79c6046, extracted core). The channel bench runs the logic built with a start-up count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner; the count of 32 is checked by the logic testbench and by the power-up run. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
 
 The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.34 and 1.16 at tt, ss_cold and ff_hot. These are model figures, with parameters from block runs on the extracted core, printed by the model bench in the same CI run. That reading stands in signoff/pending.
 
