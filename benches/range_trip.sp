@@ -15,10 +15,22 @@ rcmp2 cmp2 0 1k
 rcmp3 cmp3 0 1k
 
 * range taps as the flash makes them: a unit each from the trim dac's window-top copy,
-* which follows the ladder's window top; the copy's tail is biased from a plain
-* current like the trim dac's sinks, and an unpowered trim dac only brings its netlist
-xtop vdd vtop vss sky130_fd_pr__res_high_po w=2.85 l=170
-xbottom vtop vss vss sky130_fd_pr__res_high_po w=2.85 l=340
+* which follows the ladder's window top; the copy is biased from a plain current like
+* the trim dac's sinks, and an unpowered trim dac only brings its netlist
+* the window top is taken from twelve equal sections like the ladder's eight-unit
+* resistors, so that it sits at 2/3 of vdd whatever the resistors' end resistance.
+xtop1 vdd top1 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xtop3 top2 top3 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xtop4 top3 vtop vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom1 vtop bottom1 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom4 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom5 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom6 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom7 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+xbottom8 bottom7 vss vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xcopy vtop vpre vpre copy_bias vdd vss trim_window_copy
 icopy vdd copy_bias 10u
 xcopy_bias copy_bias copy_bias vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8
@@ -210,10 +222,17 @@ while step lt 10
   let step = step + 1
 end
 
-* trip point as the held drop, less the tap's own drop
+* trip point as the held drop, less the tap's own drop and less the window top's
 * The held voltage is read after the load switch has opened, so its charge
 * injection does not count against the comparator.
 let trip_offset = 1000*(taps - held)
+let trip_above_top = 1000*(supply*2/3 - held)
+let trip_above_top_mv0 = trip_above_top[0]
+let trip_above_top_mv1 = trip_above_top[1]
+let trip_above_top_mv2 = trip_above_top[2]
+let trip_above_top_mv3 = trip_above_top[3]
+let trip_above_top_mv4 = trip_above_top[4]
+let trip_above_top_worst_mv = vecmax(abs(trip_above_top))
 let trip_offset_mv0 = trip_offset[0]
 let trip_offset_mv1 = trip_offset[1]
 let trip_offset_mv2 = trip_offset[2]
@@ -222,5 +241,7 @@ let trip_offset_mv4 = trip_offset[4]
 let trip_offset_worst_mv = vecmax(abs(trip_offset))
 print trip_offset_mv0 trip_offset_mv1 trip_offset_mv2 trip_offset_mv3 trip_offset_mv4
 print trip_offset_worst_mv wrong sensing_load_ff
+print trip_above_top_mv0 trip_above_top_mv1 trip_above_top_mv2 trip_above_top_mv3 trip_above_top_mv4
+print trip_above_top_worst_mv
 .endc
 .end

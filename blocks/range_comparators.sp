@@ -69,12 +69,16 @@ cwon on vss 5f
 cwonn on_n vss 5f
 .ends
 
-* preamplifier with resistor loads, gain about 9
+* cascoded preamplifier with resistor loads, gain about 9
 * The pair sits in its own p-well over deep n-well with the bulk tied to the tail,
-* which halves the charge that the sampled node gives to the gate.
+* which halves the charge that the sampled node gives to the gate. Each cascode
+* sits in its own well too, with low threshold, so that the pair's drains stay near
+* 1.2 V and the sampled node sees the same load as with no cascode.
 .subckt range_preamp inp inn outp outn nbias vdd vss
-xm1 outn inp tail tail sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.9 mV pair offset, small for the sampled node
-xm2 outp inn tail tail sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm1 dn inp tail tail sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.9 mV pair offset, small for the sampled node
+xm2 dp inn tail tail sky130_fd_pr__nfet_01v8 w=5 l=1.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xc1 outn vdd dn dn sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode keeps the latch kickback off the inputs
+xc2 outp vdd dp dp sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA tail
 xrp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=120 ; 120 kohm for a gain of about 9 at 2.5 uA a side
 xrn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=120
