@@ -35,8 +35,11 @@ connects, so charge sharing pulls a held drop towards the range threshold and
 never moves a range boundary. The precharge comes from a buffered copy of the
 window top, made in the trim DAC, which also feeds the range comparators'
 thresholds, so that neither the charge that the sensing nodes return nor the
-range comparators' kickback reaches the ladder. If range 4 lies above the
-window, the code is (4, 15).
+range comparators' kickback reaches the ladder. The copy is a 10 uA
+five-transistor amplifier in unity gain with 0.5 pF of load capacitance, and
+it settles from each precharge and preamp kick within about 15 ns. The range
+preamps are cascoded, which keeps the StrongARM kickback off the taps and the
+sampled nodes. If range 4 lies above the window, the code is (4, 15).
 
 Range 0's pedestal is set by a switched-capacitor reference whose capacitor
 equals an integrating node, so the pedestal does not depend on the MIM corner,
@@ -202,6 +205,34 @@ pulled towards the window top by the 50 fF of the two sensing paths.
 The nominal transfer function, which the channel bench decodes against, is in
 benches/channel_post.py.
 
+Each range comparator trips where the held drop reaches the window top, vdd/3,
+within the figures below (`make range-trip`, schematic). They hold through
+any signal history, because the window-top copy stands at the same level, to
+0.11 mV, at the decision after empty slices and after 9 pC slices (scratch
+deck on the block benches' sensing loads with the range latches, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip, ranges 0 to 3
+     - Trip, range 4
+     - Copy against the window top at the decision
+   * - tt
+     - +1.6 mV
+     - +1.4 mV
+     - -0.9 mV
+   * - ss_cold
+     - +2.8 mV
+     - +2.6 mV
+     - -2.1 to -2.3 mV
+   * - ff_hot
+     - -0.1 mV
+     - -0.3 mV
+     - +1.1 mV
+
+A positive trip is more drop than the window top.
+
 The model (doc/model.rst) carries this transfer function with the gain,
 pedestal, carry, clamp and comparator thresholds that block runs measure at
 each corner. doc/model_transfer.png shows the code, 16 times the exponent plus
@@ -230,11 +261,13 @@ code (r, m) is reconstructed as
 
 The bin of a code is 1/G[r][c] in charge. The top code of ranges 0 to 3 ends
 where the range comparator hands the charge to the next range, not at a
-ladder tap, and the range comparators trip 11 to 20 mV of held drop above the
-window top, so that code is 1.9 to 2.3 ladder steps wide. The calibration
-also finds the least charge that reaches mantissa 15 and the charge at which
-the next range takes over, and the top code is reconstructed to the middle of
-the two, with their difference as its bin.
+ladder tap. The calibration also finds the least charge that reaches
+mantissa 15 and the charge at which the next range takes over, and the top
+code is reconstructed to the middle of the two, with their difference as its
+bin. The model figures of this section come from the CI run of c1d986e, in
+which the range comparators tripped 11 to 20 mV of held drop above the window
+top and that code was 1.9 to 2.3 ladder steps wide. The comparators now trip
+within 3 mV of it (Transfer function), so the top code is about one step wide.
 
 The calibration and a reconstruction sweep of 310 charges from 20 fC to 9 pC
 (2 % steps, each pulse after an empty slice, over every CapID) run through
@@ -321,11 +354,13 @@ come from the CI run of commit c1d986e.
      - stays
      - 0.04 nominal; 0.39 for the worst sample
    * - comparator thresholds
-     - the range comparators trip 11 to 20 mV above the window top, so the
-       top code of ranges 0 to 3 is 2.0 to 2.3 steps wide
+     - the range comparators trip 1.6, 2.8 and -0.1 mV of held drop from the
+       window top at tt, ss_cold and ff_hot (range_trip, schematic); in the
+       CI run of c1d986e they tripped 11 to 20 mV above it, and the top code
+       of ranges 0 to 3 was 2.0 to 2.3 steps wide
      - the top code is calibrated by its own edges
-     - inside its own bin; 1.14 to 1.34 with a step as its bin
-       (signoff/pending)
+     - inside its own bin; 1.14 to 1.34 with a step as its bin in the CI run
+       of c1d986e (signoff/pending)
    * - calibration residual
      - recon_ratio 0.78, 0.84 and 0.82 at tt, ss_cold and ff_hot (model)
      - the model's total over the sweep

@@ -161,6 +161,56 @@ Window top moved with the signal history
    end of the precharge, which moves the flash's reading by about 0.15 mV and
    the range thresholds by about 5 mV either way.
 
+Window-top copy too slow for its load
+   A channel run at tt outside CI put the copy 13.6 mV above the tap through
+   empty slices and 2.3 to 2.9 mV above it through 9 pC slices, so the range
+   thresholds moved by 0.67 LSB with the signal history. A scratch deck on
+   benches/front_end.inc with the range comparators' latches added, twelve
+   empty and then twelve 9 pC slices, shows two kicks a period whose size
+   depends on the slices. At the rising edge each range preamp's tail follows
+   its sampled node up, and the tap-side gate hands its charge to the copy
+   (17 mV through empty slices). From the falling edge the precharge returns
+   the charge of the eleven sensing nodes. With 2 pF the copy's time constant
+   was about 19 ns, and at the decision the copy still stood 1.5 mV above the
+   window top through empty slices and 1.8 to 2.0 mV below it through 9 pC
+   slices (1.5 and 4.3 mV below at the end of the precharge). The deck takes
+   its switch timing from sources and has no flash latches, so it does not
+   reproduce the channel's level, only the mechanism. The load capacitor is
+   now 0.5 pF, which gives a time constant of about 5 ns. Through the same
+   history the copy moves by 0.11 mV at most at the decision and 0.05 mV at
+   the end of the precharge, at tt, ss_cold and ff_hot. A two-stage copy (a
+   2 uA first stage, an 8 uA pfet output stage, 1 pF of Miller capacitance
+   and 2 pF of load) was tried first. It took the kick at once, but its
+   loop of about 5 MHz then undershot by 6 to 7 mV, which was still there at the
+   decision, and it was not kept. The copy loop has 81.7 to 83.4 degrees of
+   phase margin at the three corners (stability bench).
+
+Range comparators tripped past their taps
+   The range_trip bench found every range comparator tripping 8.2 mV of held
+   drop past its own tap at tt. One decision probed at the trip point shows
+   the cause. As fire rose, the StrongARM pair pulled both preamp outputs down
+   by about 0.5 V, the side with the higher gate first, and behind 120 kohm
+   loads the difference at the latch input fell from +35 mV to -8 mV while
+   the latch decided. The same step reached the sampled node (-64 mV) and the
+   tap through the pair's drain capacitance. The range preamps now have
+   cascodes, as the flash preamps do, and trip 0.5 to 0.8 mV past the tap.
+   A first cascode of nfet_01v8 with its body on vss held the pair's drains
+   at 1.0 V, so the sampled side went into triode above about 1.45 V and the
+   sensing load at no drop rose from 12.8 to 24.6 fF. nfet_01v8_lvt cascodes
+   in their own wells, body on source, keep the drains near 1.2 V. The
+   capacitance that the sampled node sees into the preamp then stays within
+   3 fF of the plain preamp's from 1.15 to 1.6 V, and within 0.4 fF above
+   1.3 V (scratch deck at tt), and the bench reads 12.9 fF.
+
+Window-top copy offset at the corners
+   With a mirror of 4/2 um the copy's mirror node sat at 1.02 V at tt and
+   0.83 V at ss_cold, well below the output at 2/3 of vdd, and the unequal
+   drain voltages left the copy 1.6 mV low at tt, 2.7 mV low at ss_cold and
+   0.3 mV low at ff_hot (operating point). A mirror of 8/2 um brings these
+   to -0.9, -2.1 and +0.8 mV. The range comparators of ranges 0 to 3 now
+   trip 1.6, 2.8 and -0.1 mV of held drop from the window top at tt, ss_cold
+   and ff_hot (range_trip, schematic), and range 4 about 0.2 mV lower.
+
 Sensing switches open after the fire
    Opening the sensing switches before the comparators fire would dump their
    charge onto the small sampled node (about 9 mV). The latches fire about
@@ -372,6 +422,15 @@ Circuit fault behind the layout key
 
 Block benches
 -------------
+
+Range trip bench against its own tap
+   The range_trip bench took its window top from two res_high_po resistors
+   of 170 and 340 um, whose end resistance put the tap 1.5 mV below 2/3 of
+   vdd at tt, and it printed each trip against the tap only, so an error of
+   the copy could not show. The window top now comes from twelve equal
+   sections, and the bench also prints trip_above_top_mv, the held drop at
+   the trip less vdd/3, which the project row range_threshold holds within
+   5 mV at every corner.
 
 Block benches loaded by the sensing inputs
    The split, linearity and carry benches first loaded every integrating node
