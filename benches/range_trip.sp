@@ -14,11 +14,9 @@ rcmp1 cmp1 0 1k
 rcmp2 cmp2 0 1k
 rcmp3 cmp3 0 1k
 
-* range taps as the flash makes them: a unit each from the trim dac's window-top copy,
-* which follows the ladder's window top; the copy is biased from a plain current like
-* the trim dac's sinks, and an unpowered trim dac only brings its netlist
-* the window top is taken from twelve equal sections like the ladder's eight-unit
-* resistors, so that it sits at 2/3 of vdd whatever the resistors' end resistance.
+* window top
+* twelve equal sections, like the ladder's eight-unit resistors, put it at 2/3 of vdd
+* whatever the resistors' end resistance.
 xtop1 vdd top1 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xtop3 top2 top3 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
@@ -31,6 +29,10 @@ xbottom5 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xbottom6 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xbottom7 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=2.85 l=42.4
 xbottom8 bottom7 vss vss sky130_fd_pr__res_high_po w=2.85 l=42.4
+
+* range taps as the flash makes them: a unit each from the trim dac's window-top copy,
+* which follows the window top; the copy is biased from a plain current like the trim
+* dac's sinks, and an unpowered trim dac only brings its netlist
 xcopy vtop vpre vpre copy_bias vdd vss trim_window_copy
 icopy vdd copy_bias 10u
 xcopy_bias copy_bias copy_bias vss vss sky130_fd_pr__nfet_01v8 w=119.61 l=2 ad=34.69 as=34.69 pd=239.8 ps=239.8

@@ -7,8 +7,8 @@ capacitors moving the same way. The shortest bench of each block was run once
 more at the crossings that the specification's ranges allow, with the core
 simulated from its extracted layout and the other blocks as schematics. The
 runs are `make crossings` (signoff/extra/crossings.toml) at commit 35c7e08
-with the core routing of commit 7096ef0, outside CI. Every figure below is
-from that run. The limit is the locked row's, or the project's where the
+with the core routing of commit 7096ef0, outside CI. Every figure in the table
+is from that run. The limit is the locked row's, or the project's where the
 specification gives none.
 
 .. list-table::
@@ -136,6 +136,14 @@ Every range comparator decided low below and high above its tap at every
 crossing. Carry at ff_1v71_85c (1.48 %) leaves little margin. Carry at
 ss_rc_low and linearity at ff_rc_high read far below the other crossings,
 which was not investigated further.
+
+The range preamps were cascoded and the window-top copy made faster after that
+run (doc/design_notes.rst). range_trip at the seven crossings on the changed
+schematic, run one crossing at a time with `signoff sim
+signoff/extra/crossings.toml range_trip` outside CI, reads trip_offset_worst_mv
+0.51 to 0.93 mV, against 7.4 to 9.9 mV in the table, and trips from -0.52 mV
+(ff_rc_high, range 4) to +3.01 mV (ss_rc_low, ranges 0 to 3) of held drop from
+the window top.
 
 tt_1v71_rc_low is the low-MIM full-scale case. Range 4 holds 0.468 V at the
 top of the linearity sweep, below the 0.570 V window top, so 9 pC stays inside
