@@ -48,8 +48,9 @@ xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.
 
 * clamp gate
 * the clamp replica sits at the idle level, so a clamp leaks its width's share of 1 ua,
-* 20 na for range 0, at every corner
-xclampreplica vclamp vclamp replica vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.58 ps=800.58
+* 4 na for range 0, at every corner. fifty fingers rather than one wide device, which
+* also lets the operating point converge by source stepping.
+xclampreplica vclamp vclamp replica vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 m=50 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends
 
 .subckt integrator_bank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
