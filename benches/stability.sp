@@ -57,11 +57,11 @@ ipedestal_idle in_idle 0 4.05u
 rline_idle in_idle line_idle 50
 cline_idle line_idle 0 10p
 isignal_idle line_idle 0 0
-xint_idle0 hold_idle0 rail_hold idle0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_idle1 hold_idle1 rail_hold idle1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle2 hold_idle2 rail_hold idle2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xint_idle3 hold_idle3 rail_hold idle3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xint_idle4 hold_idle4 rail_hold idle4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_idle0 hold_idle0 rail_hold idle0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint_idle1 hold_idle1 rail_hold idle1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_idle2 hold_idle2 rail_hold idle2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle3 hold_idle3 rail_hold idle3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_idle4 hold_idle4 rail_hold idle4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vhold_idle0 hold_idle0 0 {vdd*0.75}
 vhold_idle1 hold_idle1 0 {vdd*0.75}
 vhold_idle2 hold_idle2 0 {vdd*0.75}
@@ -85,11 +85,11 @@ ipedestal_full in_full 0 4.05u
 rline_full in_full line_full 50
 cline_full line_full 0 10p
 isignal_full line_full 0 186u
-xint_full0 hold_full0 rail_hold full0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_full1 hold_full1 rail_hold full1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full2 hold_full2 rail_hold full2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xint_full3 hold_full3 rail_hold full3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xint_full4 hold_full4 rail_hold full4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint_full0 hold_full0 rail_hold full0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint_full1 hold_full1 rail_hold full1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint_full2 hold_full2 rail_hold full2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full3 hold_full3 rail_hold full3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint_full4 hold_full4 rail_hold full4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vhold_full0 hold_full0 0 {vdd*0.75}
 vhold_full1 hold_full1 0 {vdd*0.75}
 vhold_full2 hold_full2 0 {vdd*0.75}

@@ -42,15 +42,18 @@ xinlevel mirror level tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xinreplica drive replica tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, the rail reaches within 0.1 v of vdd at ss_cold
 xloadrail drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrailcap vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pf, dominant pole, 15 mv dip at a handover
-xreplica vdd rail replica vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.35 as=0.35 pd=3.08 ps=3.08  $ 0.5 ua, range 0's density
-xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5 ua, two thirds from the clamp replica
+xrailcap vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 pf, dominant pole, a few mv of dip at a handover
+xreplica vdd rail replica vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38  $ 0.5 ua, range 0's density
+xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 ua
 
 * clamp gate
-* the clamp replica sits at the idle level, so a clamp leaks its width's share of 1 ua,
-* 4 na for range 0, at every corner. fifty fingers rather than one wide device, which
-* also lets the operating point converge by source stepping.
-xclampreplica vclamp vclamp replica vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 m=50 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* a second replica, outside the loop, copies the idle level for the clamp replica, whose
+* 3200 um would otherwise slow the loop. a clamp then passes its width's share of 1 ua
+* at the idle level, under 20 na for range 0 at every corner. eighty fingers rather than
+* one wide device, which also lets the operating point converge by source stepping.
+xfollower vdd rail clamplevel vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38  $ 0.5 ua, as the replica
+xfollowersink clamplevel nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5 ua, two thirds from the clamp replica
+xclampreplica vclamp vclamp clamplevel vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 m=80 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends
 
 .subckt integrator_bank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43
@@ -105,16 +108,17 @@ xreset42 cap42 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 xreset43 cap43 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * int switches, common gate
-* ranges 2 to 4 keep range 1's width, because a short pulse at the top of their windows
-* draws as much current as one at the top of range 1's
-xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint01 cap01 gate1 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint02 cap02 gate2 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint03 cap03 gate3 out0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint11 cap11 gate1 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint12 cap12 gate2 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint13 cap13 gate3 out1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ranges 0 and 1 are wide enough to pass an overload's current from a caught capacitor
+* with their output above 0.7 v at 1.71 v. ranges 2 to 4 keep 2 um, because a short
+* pulse at the top of their windows draws as much current as one at range 1's.
+xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint01 cap01 gate1 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint02 cap02 gate2 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint03 cap03 gate3 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint10 cap10 gate0 out1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint11 cap11 gate1 out1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint12 cap12 gate2 out1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint13 cap13 gate3 out1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xint20 cap20 gate0 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint21 cap21 gate1 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xint22 cap22 gate2 out2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -163,28 +167,29 @@ xintstage3f gaten3 gate3 rail vss bank_inverter wn=0.84 wp=3
 * catches
 * one a capacitor, gated with its int switch, so only the capacitor that integrates is
 * caught. a catch from vdd at the int gate level stops an overloaded capacitor about a
-* switch's vgs under the rail, where the switch in series still holds its output near the
-* idle level, so the next capacitor pays no step. at the window top it leaks under 10 na.
-xcatch00 vdd gate0 cap00 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcatch01 vdd gate1 cap01 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcatch02 vdd gate2 cap02 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcatch03 vdd gate3 cap03 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcatch10 vdd gate0 cap10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch11 vdd gate1 cap11 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch12 vdd gate2 cap12 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch13 vdd gate3 cap13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch20 vdd gate0 cap20 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch21 vdd gate1 cap21 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch22 vdd gate2 cap22 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch23 vdd gate3 cap23 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch30 vdd gate0 cap30 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch31 vdd gate1 cap31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch32 vdd gate2 cap32 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch33 vdd gate3 cap33 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch40 vdd gate0 cap40 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch41 vdd gate1 cap41 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch42 vdd gate2 cap42 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcatch43 vdd gate3 cap43 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vgs under the rail, where the switch in series still holds its output near the idle
+* level, so the next capacitor pays little. a channel half as long as the switch makes
+* the catch strong and light on the gate line; shorter ones leak at the window top.
+xcatch00 vdd gate0 cap00 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcatch01 vdd gate1 cap01 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcatch02 vdd gate2 cap02 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcatch03 vdd gate3 cap03 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcatch10 vdd gate0 cap10 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch11 vdd gate1 cap11 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch12 vdd gate2 cap12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch13 vdd gate3 cap13 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcatch20 vdd gate0 cap20 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch21 vdd gate1 cap21 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch22 vdd gate2 cap22 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch23 vdd gate3 cap23 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch30 vdd gate0 cap30 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch31 vdd gate1 cap31 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch32 vdd gate2 cap32 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch33 vdd gate3 cap33 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch40 vdd gate0 cap40 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch41 vdd gate1 cap41 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch42 vdd gate2 cap42 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcatch43 vdd gate3 cap43 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * int rail and clamp gate
 xrail ib_bank rail rail vclamp vdd vss bank_rail

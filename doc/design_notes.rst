@@ -369,6 +369,89 @@ Reference settling in the benches
    and give it 1 us (3 us in the carry bench) before the first slice. Its own
    start-up is the startup bench.
 
+Range outputs
+-------------
+
+The figures in these notes come from `signoff sim signoff/lipsplitcolumn.toml
+carry` (and `linearity` where named) at tt, ss_cold and ff_hot, extracted core
+and schematic bank, and from scratch copies of the carry deck that saved the
+nodes named.
+
+Rail amplifier starved by the clamp replica
+   The first rail loop sank 1 uA from the replica's source and took 1 uA into
+   it from the clamp replica, so the replica int switch carried nothing and the
+   loop settled with the rail at 0.38 V and every switch open (range 0 gain
+   8e-5 V/pC at tt). The sink now takes 1.5 uA, so the replica carries 0.5 uA.
+
+Old switch charging the overloaded capacitor back
+   With the int gates on the rail and the first channel's timing (new switch
+   closing before the old one opens, the old gate falling in about 1.5 ns),
+   carry of 2 pC read 2.2, 2.8 and 2.6 % and the carry sweep 2.5, 3.0 and 2.9.
+   The carry bench's bound on the out0 parasitic read 164 to 198 fF. As the new
+   switch pulled out0 up to its idle level, the old switch, still on, charged
+   the collapsed capacitor from out0. The old gate now falls in about 0.1 ns at
+   the edge and the new one rises about 0.1 ns later.
+
+Restore of the outputs from vdd
+   A restore device from vdd on each output, pulsed for 0.8 to 2.5 ns at the
+   handover with its gate at vdd, took the carry of 2 pC to 0.11, 0.90 and
+   0.31 %. Two faults kept it out. The straddle row read 1.54, 1.49 and 1.45:
+   the restore pushed out2 about 0.2 V above its idle level, and the charge
+   that the splitter then drew from out2's own capacitance, down to its
+   working level under the straddling pulse's current, never reached the new
+   capacitor (6.4 mV of range 2's drop, 37 fC at the input, in a scratch run
+   with and without the restore). And one restore line driven by a four-input
+   NAND gave each CapID a different pedestal (265.6 to 268.0 mV at tt), from
+   the input's place in the series stack. A restore line a CapID, pulsed for
+   0.37 ns, gave equal pedestals but straddle 1.03, 1.00 and 1.01, and at
+   ss_cold it left out0 47 mV short of the level that it reached with no
+   overload, so carry of 1.2 pC stayed at 2.0 %.
+
+Catch on each capacitor
+   A catch from vdd on each capacitor, of its int switch's size and gated with
+   it, stops an overloaded capacitor where the catch carries the splitter
+   current. The switch in series then holds the output within a few tens of
+   mV of its idle level, so the next capacitor pays little, and nothing is
+   pushed above the idle level, so a straddling pulse loses nothing. Carry of
+   2 pC reads 0.03, 0.18 and 0.68 %, the carry sweep 0.44, 0.55 and 1.38, and
+   straddle 0.27, 0.32 and 0.14. At ff_hot the sweep's worst charges are
+   0.2 pC, which never overloads range 0 (next section), and 0.8 to 1 pC,
+   where the output still ends an overloaded slice about 35 to 55 mV below
+   its idle level.
+
+Slow front end at ff_hot
+   At ff_hot a 0.3 pC pulse still moves 3.9 fC of range 0's current (2.9 % of
+   its share) after the handover, with out0 9 mV below its idle level there
+   and recovering in about 20 ns (scratch run, range 0 probe current). The
+   cascode bias, about 1 uA through a long diode stack, is the slowest node
+   after a pulse: in a scratch copy of the extracted core with that bias at
+   4 uA, the charge after the handover fell to 2.45 fC. That change is in the
+   drawn booster and is not made.
+
+Operating point under the signoff compatibility mode
+   The model bench's trim deck and the channel bench's block runs read no
+   pedestal (held drop -0.001 V at code 16, and 'range 3 shows no gain') on
+   the bank with one 400 um clamp replica. Their logs show ngspice in its
+   hs and a compatibility modes, and with those set by hand a copy of the
+   trim deck failed gmin and source stepping alike, and its transient
+   operating point left the trim DAC's reference dead for the whole short
+   run. The same decks converge by source stepping with the
+   replica drawn as fifty 40 um fingers, as they do with the first channel's
+   bank.
+
+Clamp current under short pulses
+   10 ns and 20 ns pulses at the window tops (linearity bench) lost up to 23,
+   18 and 18 fC at tt, ss_cold and ff_hot with the clamp replica at 1 uA and
+   400 um, 20 nA a clamp at the idle level. The clamp takes the signal while a
+   short pulse pulls its output down, and with the clamps open ranges 0 to 2
+   lost at most 2.4 fC at tt. With no clamps, though, range 4's linearity at
+   9 pC rose from 0.05 to 0.42 at tt, because ranges 0 to 3 then collapse and
+   their units leave saturation. With the replica five times larger (4 nA a
+   clamp at the idle level) the worst loss is 13.5, 21.1 and 14.4 fC (range 1
+   at 10 ns at tt and range 4 at 10 ns at ss_cold and ff_hot) and linearity
+   reads 0.18, 0.39 and 0.20. The top charges of ranges 2 to 4 in 10 ns draw
+   290 to 900 uA at the input, beyond the 186 uA of a 9 pC, 50 ns pulse.
+
 Core layout
 -----------
 

@@ -6,8 +6,12 @@ specification and the plan. Each row below is a failing case that they showed,
 with the change that the plan took and the run that covers it. Rows R1 to R10
 come from the first review, rows S1 and S2 from a second reading of the plan,
 rows C1 to C9 from a review of the first whole channel, which read the
-netlists, the CI waveforms and longer runs of the channel deck, and rows D1 to
-D5 from a review of the channel as landed with its drawn core and model.
+netlists, the CI waveforms and longer runs of the channel deck, rows D1 to D5
+from a review of the channel as landed with its drawn core and model, rows R11
+to R15 from a review of the plan for the range outputs, and rows E1 to E4 from
+a review of the range outputs as built, by one reviewer who saw only the
+specification, the plan and a description of the bank with its netlist and
+who ran schematic decks with ideal current sinks for the splitter.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +229,71 @@ D5 from a review of the channel as landed with its drawn core and model.
        and carry at ff_rc_high (1.72 %). Both stay in signoff/pending, not
        mended. Every other figure holds at every crossing.
      - `make crossings` (signoff/extra/crossings.toml), outside CI
+   * - R11
+     - With the plan's 1.08 pF on range 4, 9 pC at 1.71 V and the kit's low
+       MIM corner reads (4, 15), 0.7 pC low.
+     - high
+     - None needed: the bank as built has 0.60 and 1.20 pF nodes.
+     - linearity at tt_1v71_rc_low (make crossings)
+   * - R12
+     - After 2 pC at ff_hot a rail alone leaves out0 at least 136 mV below
+       its idle level on the clamp; less capacitance alone cannot go under
+       about 32 fF; an amplifier clamp's reference must sit below the 60 mV
+       dip of a 10 ns pulse.
+     - high
+     - A catch on each capacitor replaces the restore that the plan proposed
+       (design notes, Range outputs).
+     - carry_sweep, signal_theft, power
+   * - R13
+     - An amplifier clamp fast enough for the onset of an overload has no
+       phase margin at the slice end, where the collapsed capacitor sits on
+       out0 through the triode switch.
+     - high
+     - No amplifier clamp is used.
+     - none
+   * - R14
+     - A restore that acts while an aligned pulse flows takes its current
+       from vdd in place of the capacitor, 28 fC of a 10 ns, 0.3 pC pulse.
+     - medium
+     - No restore is used. The catch acts on the capacitor and takes nothing
+       from a range whose drop lies inside the window.
+     - straddle, signal_theft
+   * - R15
+     - Once a pulse has ended a switch carries only its pedestal current and
+       its output sits about 100 mV higher, with no Vds left at a 0.62 V drop
+       on range 4 at ss_cold.
+     - medium
+     - The outputs idle at 5/9 of vdd, so a switch keeps about 0.13 V at the
+       window top plus 50 mV at 1.71 V.
+     - linearity at the 1.71 V crossings
+   * - D1
+     - The range outputs idled at vdd minus the Vgs of their int switch
+       (out0 at 1.279 V at ff_hot), so a switch left saturation at a 0.58 V
+       drop, inside the window. out0 (82 fF) fell 95 mV by the end of a
+       0.5 pC slice and 0.2 V from 0.7 pC on; carry_sweep read 3.63 at
+       ff_hot, carry 1.72 % at ff_rc_high and linearity 1.013 at ss_rc_low.
+     - high
+     - The int gates run from a rail that an amplifier sets with a replica
+       int switch, so every output idles at 5/9 of vdd. Each capacitor has a
+       catch from vdd, gated with its own int switch, that stops an overloaded
+       capacitor before its output collapses. The old switch opens before
+       the new one closes. The output clamps take their gate from a replica
+       at the idle level. Restores of the outputs from vdd were tried and
+       dropped (design notes, Range outputs).
+     - carry, carry_sweep, straddle, linearity with short pulses
+       (signal_theft), stability (rail loop), startup (rail), crossings
+   * - D2
+     - The trim DAC's window-top copy sat 13.6 mV above the tap through
+       empty slices and 1.9 to 2.5 mV above it through 9 pC slices, so the
+       range thresholds sat 10 to 14 mV above the window top and moved
+       0.67 LSB with the signal history.
+     - high
+     - The copy's load capacitor is 0.5 pF in place of 2 pF, so it settles
+       within a period, and the range preamps are cascoded with lvt devices in
+       their own wells, so the latch kickback no longer moves the decision.
+       The range comparators trip within 3 mV of held drop of the window top.
+     - range_threshold row (range_trip bench); recon_ratio_ladder_bin from
+       the model bench; dnl
    * - D3
      - The circuit fault meant to move a figure of the model (range 4 drawn
        with one MIM unit a CapID) is caught by linearity, a transistor row, so
@@ -267,3 +336,39 @@ D5 from a review of the channel as landed with its drawn core and model.
        not carry the lag yet.
      - `make front-end-lag` at tt, ss_cold and ff_hot (pin_lag, settle and
        shape figures); straddle row
+   * - E1
+     - The output clamps, with their gate a fixed Vgs above the idle level,
+       take signal while a pulse pulls an output down: range 1 at 1 pC lost
+       13.3, 6.4 and 23.2 fC to clamp1 at tt, ss_cold and ff_hot, and range 4
+       at 9 pC 11 to 23 fC, with an ideal splitter.
+     - high
+     - The clamp replica is five times larger, so a clamp passes a fifth of
+       the current at every level. The loss is smaller but the budget of 2 fC
+       is not met, because a clamp that takes nothing under a short pulse
+       cannot hold an overloaded output at full scale.
+     - signal_theft (pending)
+   * - E2
+     - At 9 pC the range outputs fall under 0.7 V at 1.71 V: 0.65 to 0.68 V
+       at ss_cold and 0.60 to 0.64 V at ss, 1.71 V, 85 C, so the cascodes of
+       ranges 0 to 2 leave saturation while range 4 is read.
+     - high
+     - Not fixed. Linearity of range 3 and 4 at those corners is the
+       measure: 0.39 at ss_cold. A floor that acts only on an overloaded
+       range (through the catch, with wider switches) is the way on.
+     - linearity at ss_cold and the 1.71 V crossings (pending row
+       full_scale_headroom)
+   * - E3
+     - Clamp0 at the idle level passed 40.6, 15.3 and 94.3 nA at tt, ss_cold
+       and ff_hot, above 20 nA, because out0 idles 14 to 39 mV below the
+       replica's source.
+     - medium
+     - The replica is five times larger, so 8 to 19 nA.
+     - idle clamp current at every corner (not yet a bench figure)
+   * - E4
+     - After an overload the outputs sit 30 to 61 mV below their idle level
+       at the slice end, more than the n Ut ln 2 expected, so the next
+       capacitor pays 2.85 fC on out0 with the first channel's 82 fF.
+     - low
+     - Carry sweep on the extracted core is the measure. At ff_hot the sweep
+       misses at 0.8 to 1 pC (1.95 %).
+     - carry_sweep (pending)
