@@ -5,13 +5,15 @@ vground vss 0 0
 * clock and controls
 * Each phase line is a periodic pulse that changes 2 ns after the clock edge, as the
 * logic's outputs do, so the capacitors rotate from time zero and every slice k
-* integrates on CapID k mod 4.
+* integrates on CapID k mod 4. CapID 3's switch is closed before the first edge, as at
+* the end of a slice: with every switch open the range outputs hang on their clamps
+* alone, and the operating point then often fails.
 vclock clock vss pulse(0 {vdd} -0.5n 1n 1n 49n 100n)
 rclock clock clk 50
 vint0 int0_src vss pulse(0 {vdd} 2n 1n 1n 99n 400n)
 vint1 int1_src vss pulse(0 {vdd} 102n 1n 1n 99n 400n)
 vint2 int2_src vss pulse(0 {vdd} 202n 1n 1n 99n 400n)
-vint3 int3_src vss pulse(0 {vdd} 302n 1n 1n 99n 400n)
+vint3 int3_src vss pulse({vdd} 0 2n 1n 1n 299n 400n)
 vrst0 rst0_src vss pulse(0 {vdd} 302n 1n 1n 99n 400n)
 vrst1 rst1_src vss pulse(0 {vdd} 2n 1n 1n 99n 400n)
 vrst2 rst2_src vss pulse(0 {vdd} 102n 1n 1n 99n 400n)

@@ -18,7 +18,7 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 * bias, 2 ua in
 xbiasdiode ib_bank ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for a 1:1 mirror
 xbiasmirror nbias ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbiasclamp vclamp ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 1 ua
+xbiasclamp vclamp ib_bank vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 ua, as the diode, because narrower pfets do not scale
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * idle level, 5/9 of vdd
@@ -47,13 +47,12 @@ xreplica vdd rail replica vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=
 xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 ua
 
 * clamp gate
-* a second replica, outside the loop, copies the idle level for the clamp replica, whose
-* 3200 um would otherwise slow the loop. a clamp then passes its width's share of 1 ua
-* at the idle level, under 20 na for range 0 at every corner. eighty fingers rather than
-* one wide device, which also lets the operating point converge by source stepping.
-xfollower vdd rail clamplevel vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38  $ 0.5 ua, as the replica
-xfollowersink clamplevel nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5 ua, two thirds from the clamp replica
-xclampreplica vclamp vclamp clamplevel vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 m=80 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* a second replica, outside the loop, sets the clamp replica's source. it is narrow, so
+* at the same current it sits about 50 mv under the idle level, and a clamp passes a few
+* na at the idle level. the clamp replica's 400 um would otherwise slow the loop.
+xfollower vdd rail clamplevel vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.5 ua, six times the replica's density
+xfollowersink clamplevel nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 ua, four fifths from the clamp replica
+xclampreplica vclamp vclamp clamplevel vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 m=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends
 
 .subckt integrator_bank out0 out1 out2 out3 out4 cap00 cap01 cap02 cap03 cap10 cap11 cap12 cap13 cap20 cap21 cap22 cap23 cap30 cap31 cap32 cap33 cap40 cap41 cap42 cap43

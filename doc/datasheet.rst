@@ -20,9 +20,25 @@ shares of the input, so range r takes its unit count over 18.
 Each range output integrates onto one of four capacitors, chosen by the CapID.
 CapID c integrates in period n, is compared in period n+1, digitized in period
 n+2 and reset to vdd in period n+3. The INT switches are common-gate
-nfet_01v8_lvt devices with their gates driven to vdd. At each handover the next
-switch closes about 0.3 ns before the last one opens, so the slice current
-always has a capacitor to flow into.
+nfet_01v8_lvt devices. Their gates are driven to an INT rail, which an
+amplifier in the bank sets so that a replica switch at range 0's pedestal
+current density has its source at 5/9 of vdd. Every range output therefore
+idles near 5/9 of vdd at every process and temperature (0.95 V at 1.71 V,
+1.05 V at 1.89 V), low enough for a switch to stay saturated with its
+capacitor at the window top plus 50 mV and high enough for the cascodes. At
+each handover the last switch opens about 0.1 ns before the next one closes,
+so no switch charges the capacitor that has just integrated back from its
+output.
+
+Each capacitor also has a catch, a short nfet_01v8_lvt from vdd gated with its
+own INT switch. When an overload pulls the integrating capacitor down to about
+a Vgs under the rail, the catch supplies the splitter current, and the switch
+in series keeps the range output within a few tens of mV of its idle level.
+The next capacitor then finds its output about where an ordinary slice leaves
+it and pays no step back into the next slice. Only the integrating capacitor's
+catch is on, so held capacitors are never touched, and at the window top a
+catch passes a few nA. A clamp on each range output, biased from a second
+replica under the idle level, holds an overloaded output up at full scale.
 
 A range's signal is the drop of its capacitor below vdd. The window is vdd/6
 to vdd/3 (0.3 to 0.6 V at 1.8 V). Five range comparators compare the CapID in
