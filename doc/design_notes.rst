@@ -408,16 +408,25 @@ Restore of the outputs from vdd
    overload, so carry of 1.2 pC stayed at 2.0 %.
 
 Catch on each capacitor
-   A catch from vdd on each capacitor, of its int switch's size and gated with
-   it, stops an overloaded capacitor where the catch carries the splitter
-   current. The switch in series then holds the output within a few tens of
-   mV of its idle level, so the next capacitor pays little, and nothing is
-   pushed above the idle level, so a straddling pulse loses nothing. Carry of
-   2 pC reads 0.03, 0.18 and 0.68 %, the carry sweep 0.44, 0.55 and 1.38, and
-   straddle 0.27, 0.32 and 0.14. At ff_hot the sweep's worst charges are
-   0.2 pC, which never overloads range 0 (next section), and 0.8 to 1 pC,
-   where the output still ends an overloaded slice about 35 to 55 mV below
-   its idle level.
+   A catch from vdd on each capacitor, gated with its int switch, stops an
+   overloaded capacitor where the catch carries the splitter current. The
+   switch in series then holds the output within a few tens of mV of its idle
+   level, so the next capacitor pays little, and nothing is pushed above the
+   idle level, so a straddling pulse loses nothing. With catches of the
+   switch's own size the 2 pC carry read 0.15, 0.28 and 0.56 % and the carry
+   sweep 0.45, 0.62 and 1.28, with the ff_hot worst at 0.3 pC and a second
+   peak of 1.95 % at 0.8 to 1 pC, where the overloaded output still ended
+   35 to 55 mV low. Catches of 0.15 um channel took that peak away, but in a DC
+   run one of range 0 passed 228 nA at the window top at ff_hot. Catches of
+   0.25 um pass 2.1, 0.8 and 10 nA there at tt, ss_cold and ff_hot.
+
+Outputs under 0.7 V at full scale
+   A 9 pC pulse at ss_cold pulled out0 and out1 to 0.68 V, under the 0.7 V
+   that the cascodes need. Int switches and catches of twice the width on
+   ranges 0 and 1 raised them to 0.70 to 0.72 V with the clamps as strong as
+   before, and to 0.683 to 0.689 V with the weaker clamps kept in the end
+   (next notes). The budget stays open (full_scale_headroom in
+   signoff/pending).
 
 Slow front end at ff_hot
    At ff_hot a 0.3 pC pulse still moves 3.9 fC of range 0's current (2.9 % of
@@ -426,31 +435,46 @@ Slow front end at ff_hot
    cascode bias, about 1 uA through a long diode stack, is the slowest node
    after a pulse: in a scratch copy of the extracted core with that bias at
    4 uA, the charge after the handover fell to 2.45 fC. That change is in the
-   drawn booster and is not made.
+   drawn booster and is not made, so the carry sweep still reads 1.08 at
+   ff_hot.
 
 Operating point under the signoff compatibility mode
    The model bench's trim deck and the channel bench's block runs read no
-   pedestal (held drop -0.001 V at code 16, and 'range 3 shows no gain') on
-   the bank with one 400 um clamp replica. Their logs show ngspice in its
-   hs and a compatibility modes, and with those set by hand a copy of the
-   trim deck failed gmin and source stepping alike, and its transient
-   operating point left the trim DAC's reference dead for the whole short
-   run. The same decks converge by source stepping with the
-   replica drawn as fifty 40 um fingers, as they do with the first channel's
-   bank.
+   pedestal (held drop -0.001 V at code 16, and 'range 3 shows no gain'), and
+   later the carry bench at ss_cold none either. Their logs show ngspice in its
+   hs and a compatibility modes, and with those set by hand a copy of each deck
+   failed gmin and source stepping alike. The transient operating point that
+   ngspice falls back on then starts the trim DAC's reference from zero, and it
+   stays dead for the whole short run. At time zero every int switch was open,
+   so the range outputs hung on their clamps alone and sat deep in a state
+   that Newton finds hard. The front-end benches now start with CapID 3's
+   switch closed, as at the end of a slice, and the decks converge by source
+   stepping. The clamp replica is drawn as ten 40 um fingers beside a narrow
+   follower rather than as one very wide device at a very low density, which
+   failed in the same way.
 
 Clamp current under short pulses
    10 ns and 20 ns pulses at the window tops (linearity bench) lost up to 23,
    18 and 18 fC at tt, ss_cold and ff_hot with the clamp replica at 1 uA and
-   400 um, 20 nA a clamp at the idle level. The clamp takes the signal while a
-   short pulse pulls its output down, and with the clamps open ranges 0 to 2
-   lost at most 2.4 fC at tt. With no clamps, though, range 4's linearity at
-   9 pC rose from 0.05 to 0.42 at tt, because ranges 0 to 3 then collapse and
-   their units leave saturation. With the replica five times larger (4 nA a
-   clamp at the idle level) the worst loss is 13.5, 21.1 and 14.4 fC (range 1
-   at 10 ns at tt and range 4 at 10 ns at ss_cold and ff_hot) and linearity
-   reads 0.18, 0.39 and 0.20. The top charges of ranges 2 to 4 in 10 ns draw
-   290 to 900 uA at the input, beyond the 186 uA of a 9 pC, 50 ns pulse.
+   400 um on the replica's own source, 20 nA a clamp at the idle level. The
+   clamp takes the signal while a short pulse pulls its output down. Three
+   attempts followed.
+
+   1. No clamps: ranges 0 to 2 lost at most 2.4 fC at tt, but range 4's
+      linearity at 9 pC rose from 0.05 to 0.42, because ranges 0 to 3 then
+      collapse and their units leave saturation.
+   2. A clamp replica five times larger (4 nA a clamp at the idle level): the
+      worst loss was 13.5, 21.1 and 14.4 fC, and linearity 0.18, 0.39 and 0.20.
+   3. The clamp replica's source on a narrow follower, about 50 to 90 mV under
+      the idle level (2.9, 1.3 and 7.1 nA a range 0 clamp at the replica's
+      level, DC run), together with the wider switches and catches above: the
+      worst loss is 7.1, 12.4 and 10.4 fC, all range 4 at 10 ns, and ranges 0
+      to 3 lose at most 5.4, 7.5 and 3.0 fC (range 2 at 10 ns). Linearity reads
+      0.17, 0.16 and 0.18.
+
+   The top charges of ranges 2 to 4 in 10 ns draw 290 to 900 uA at the input,
+   beyond the 186 uA of a 9 pC, 50 ns pulse, and ranges 0 to 3 collapse under
+   them. The signal_theft row stays in signoff/pending.
 
 Core layout
 -----------
