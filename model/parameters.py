@@ -46,9 +46,12 @@ WARM_RUNS = ["1.2u", "0.8u"]
 WARM_WINDOW = "0.4u"
 WARM_OPTIONS = "option klu reltol=5e-2"
 
-# drop of a slice as the range comparators take it, just before their switch closes;
-# after their sharing and before the flash mux's; as the flash reads it
-READ_HELD = 101e-9
+# drop of a slice as the range comparators take it; after their sharing and before the
+# flash mux's; as the flash reads it
+# The int switch opens only 2 to 3 ns after the edge, while the range switch is already
+# closed, and the idle current until then and the switch's injection add about 10 mV on
+# range 0 (3 mV on range 3), so the held drop is read once both have settled.
+READ_HELD = 110e-9
 READ_SHARED = 190e-9
 READ_FLASH = 249e-9
 
@@ -509,10 +512,11 @@ def front_end_parameters(record):
             held.append(value)
             shared.append(record.drop(0, s, READ_SHARED))
     slope, intercept = fit_line(held, shared)
-    if not 0.8 < slope <= 1.0:
+    # the range switch's own injection as it opens can leave the slope just above 1
+    if not 0.8 < slope < 1.02:
         raise SimulationError(f"range path keeps {slope:.3f} of the held drop")
     result["range_share"] = 1 - slope
-    result["range_share_level"] = intercept / (1 - slope) if slope < 1 else 0.0
+    result["range_share_offset"] = intercept
 
     # flash reading of every empty slice on range 0
     result["flash_pedestal"] = float(np.mean([record.drop(0, s, READ_FLASH) for s in empty[-CAPIDS:]]))
@@ -595,9 +599,9 @@ def read_flash_thresholds(path):
     return thresholds
 
 
-def held_threshold(threshold, share, level):
-    """Held drop that reaches a threshold after the range path's sharing."""
-    return (threshold - share * level) / (1 - share)
+def held_threshold(threshold, share, offset):
+    """Held drop that reaches a threshold after the range path, whose line is (1 - share) * held + offset."""
+    return (threshold - offset) / (1 - share)
 
 
 # parameter file
@@ -667,6 +671,7 @@ def figures(values):
     for r in range(RANGES):
         result[f"range_threshold_{r}_mv"] = values["range_threshold"][r] * 1e3
     result["range_share_pct"] = values["range_share"] * 100
+    result["range_share_offset_mv"] = values["range_share_offset"] * 1e3
     flash = values["flash_threshold"]
     result["flash_threshold_first_mv"] = flash[0] * 1e3
     result["flash_threshold_last_mv"] = flash[-1] * 1e3
@@ -697,7 +702,7 @@ def measure(folder, environment=None, code=NOMINAL_CODE, start=None):
     run_ngspice(folder, "flash_thresholds", dnl_deck(environment))
     flash = read_flash_thresholds(os.path.join(folder, "thresholds.txt"))
     values["flash_threshold_shared"] = flash
-    values["flash_threshold"] = [held_threshold(t, values["range_share"], values["range_share_level"]) for t in flash]
+    values["flash_threshold"] = [held_threshold(t, values["range_share"], values["range_share_offset"]) for t in flash]
     values["trim_code"] = code
     return values
 

@@ -22,6 +22,8 @@ IDLE = 0.5
 INPUT_CARRY = -0.01
 RANGE_SHARE = 0.02
 RANGE_LEVEL = 0.61
+# int switch opening, added 103 ns into a slice
+OPENING = 0.01
 
 
 def true_gain(r, c):
@@ -53,8 +55,8 @@ def held_drops():
     return drops
 
 
-def synthetic_record():
-    drops = held_drops()
+def synthetic_record(opening=OPENING, share=RANGE_SHARE):
+    drops = held_drops() - OPENING + opening
     period = parameters.PERIOD
     time = np.arange(-4 * period, (parameters.slice_count() + 3) * period, 0.5e-9)
     caps = np.full((len(time), 20), VDD)
@@ -64,14 +66,15 @@ def synthetic_record():
         start = s * period
         for r in range(5):
             d0 = drops[s, r]
-            d1 = (1 - RANGE_SHARE) * d0 + RANGE_SHARE * RANGE_LEVEL
+            d1 = (1 - share) * d0 + share * RANGE_LEVEL
             column = caps[:, r * 4 + c]
             ramp = (time >= start) & (time < start + period)
-            column[ramp] = VDD - d0 * (time[ramp] - start) / period
-            column[(time >= start + period) & (time < start + 1.55 * period)] = VDD - d0
+            column[ramp] = VDD - (d0 - opening) * (time[ramp] - start) / period
+            column[(time >= start + period) & (time < start + 1.03 * period)] = VDD - d0 + opening
+            column[(time >= start + 1.03 * period) & (time < start + 1.55 * period)] = VDD - d0
             column[(time >= start + 1.55 * period) & (time < start + 3 * period)] = VDD - d1
             window = (time >= start + parameters.WINDOW_START) & (time < start + period + parameters.WINDOW_START)
-            probes[window, r] = -CAPACITANCE[r] * d0 / period
+            probes[window, r] = -CAPACITANCE[r] * (d0 - opening) / period
     return parameters.Record(np.column_stack([time, np.full(len(time), VDD), caps, probes]))
 
 
@@ -146,7 +149,19 @@ class FrontEnd(unittest.TestCase):
 
     def test_range_share(self):
         self.assertAlmostEqual(self.values["range_share"], RANGE_SHARE, delta=1e-3)
-        self.assertAlmostEqual(self.values["range_share_level"], RANGE_LEVEL, delta=0.02)
+        self.assertAlmostEqual(self.values["range_share_offset"], RANGE_SHARE * RANGE_LEVEL, delta=2e-4)
+
+    def test_held_after_opening(self):
+        self.assertAlmostEqual(np.mean(self.values["pedestal"][0]), np.mean(PEDESTAL_0), delta=1e-4)
+
+    def test_path_above_unity(self):
+        values = parameters.front_end_parameters(synthetic_record(share=-0.005))
+        self.assertAlmostEqual(values["range_share"], -0.005, delta=1e-4)
+        self.assertAlmostEqual(values["range_share_offset"], -0.005 * RANGE_LEVEL, delta=1e-4)
+
+    def test_path_losing_half_fails(self):
+        with self.assertRaises(parameters.SimulationError):
+            parameters.front_end_parameters(synthetic_record(share=0.5))
 
     def test_split_ratio(self):
         ratios = parameters.split_ratios(self.values["gain"])
@@ -201,8 +216,11 @@ class CarryFit(unittest.TestCase):
 
 class Thresholds(unittest.TestCase):
     def test_shared_threshold(self):
-        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.1, 0.6), 0.2666667, places=6)
-        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.0, 0.6), 0.3)
+        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.1, 0.06), 0.2666667, places=6)
+        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.0, 0.0), 0.3)
+        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.0, 0.01), 0.29)
+        self.assertAlmostEqual(parameters.held_threshold(0.3, 0.0, -0.01), 0.31)
+        self.assertAlmostEqual(parameters.held_threshold(0.3, -0.01, 0.0), 0.3 / 1.01)
 
     def test_range_log(self):
         log = "\n".join([f"range_threshold{r} = {0.61 + r * 1e-3:.6e}" for r in range(5)]
