@@ -837,6 +837,27 @@ Top code wider than a step
    sweep still reads 1.14 to 1.35, which signoff/pending lists. The cause is
    in the range comparators' threshold and is not mended.
 
+Held drop read before the INT switch opened
+   The model read the held drop 101 ns into its slice, but range 0's INT
+   switch opens about 3 ns after the edge (gate at half swing at 103 ns at
+   ss_cold), while the range switch is already closed. A scratch deck on
+   benches/front_end.inc at ss_cold, with range 0's range switch held open,
+   shows the capacitor still integrating the output's idle current at
+   2.7 mV/ns and then taking the switch's injection, 10.3 mV of drop in all
+   from 101 to 104 ns at every drop from 0.26 to 0.46 V. With the range
+   switch closed the sampled node, precharged to the window top, adds 5 to
+   2 mV more over that span and nothing at the window top, and the range
+   path leaves the drop within 0.1 mV from 110 ns until the flash connects.
+   The model's fit of the drop at 190 ns against that at 101 ns gave a
+   slope of 0.986 and an offset of 19 mV, so the flash thresholds were taken
+   back 13 to 16 mV below the drop that the flash sees, while the range
+   thresholds from range_trip, whose held capacitor has no INT switch, were
+   not moved. The top code of ranges 0 to 3 then read 1.71 steps and
+   recon_ratio_ladder_bin 1.19 at ss_cold. The added drop is real and every
+   comparator sees it, and it is 11 mV on range 0 but 0.3 mV on range 4
+   (switch width and idle current), so the model now reads the held drop at
+   110 ns, after the switch has opened and the sampled node has settled.
+
 Coarse flash brackets in the model
    The model's flash thresholds came from the dnl search with brackets of
    0.25 LSB, which saved 15 CPU seconds a run. Each threshold then sat up to

@@ -82,10 +82,15 @@ Range  Pulse charges (pC)
 4      6.5, 7.3, 8.1, 9.0
 =====  =======================
 
-The held drop is read 101 ns after its slice starts, as the range comparator's
-switch closes. A pulse's signal is its drop less the pedestal of the same CapID,
-interpolated between the nearest empty slices, and the carry is read the same
-way in the slice after it. The pedestals in the file are those of the last empty
+The held drop is read 110 ns after its slice starts. The range comparator's
+switch closes at the clock edge, but the INT switch opens about 3 ns later, and
+until then the capacitor keeps integrating the output's idle current. With the
+switch's charge injection this adds about 11 mV on range 0 and 2 mV on range 3
+at ss_cold, and every comparator sees it, so the drop is read once the switch
+is open and the sampled node has settled with the capacitor. A pulse's signal
+is its drop less the pedestal of the same CapID, interpolated between the
+nearest empty slices, and the carry is read the same way in the slice after
+it. The pedestals in the file are those of the last empty
 slice of each CapID. The gain of a range is the least-squares slope through zero
 of its four window signals against charge, and every CapID of the range gets it.
 With one point a CapID, a CapID's own gain can't be told apart from the range's
@@ -97,9 +102,10 @@ clamped, and a range that never clamps takes the mean of the others, because
 every range output has the same clamp device. The carry terms are fitted per
 range by least squares over all twenty pulses.
 
-The range comparator's path pulls the held drop a little towards its precharge
-level before the flash reads it. The same run gives that share from the drop
-read at 190 ns against the held drop on range 0.
+The range switch opens again before the flash connects, and its injection
+moves the drop by under 1 mV. The same run fits the drop read at 190 ns
+against the held drop on range 0 as a line, whose slope is 1 less
+range_share and whose offset is range_share_offset.
 
 Thresholds
 ----------
@@ -109,10 +115,10 @@ bisection stopped at 0.3 mV, as the held drop at the end of its bisection. The
 flash thresholds come from benches/dnl.sp with its own brackets of 0.04 LSB.
 Brackets of 0.25 LSB saved little time and read as up to 0.24 LSB of DNL,
 which the calibrated reconstruction counted as error. That search reads a threshold as the drop held before the
-flash connects, so each one is taken back through range 0's comparator path to
-a held drop. Ranges 0 to 3 have equal nodes, and range 4's node, twice as large,
-shares half as much, which moves its flash thresholds by up to about 2 mV
-(0.1 LSB).
+flash connects, so each one is taken back through range 0's line to a held
+drop. The range_trip search holds its drop before the range switch closes,
+and at the window top the sampled node, precharged there, moves that drop by
+about 0.1 mV, so its thresholds are used as they are.
 
 Both decks feed the flash, the range comparators and the tail of the trim DAC's
 window-top copy from plain current sinks instead of the trim DAC, because each

@@ -46,11 +46,11 @@ WARM_RUNS = ["1.2u", "0.8u"]
 WARM_WINDOW = "0.4u"
 WARM_OPTIONS = "option klu reltol=5e-2"
 
-# drop of a slice as the range comparators take it; after their sharing and before the
-# flash mux's; as the flash reads it
-# The int switch opens only 2 to 3 ns after the edge, while the range switch is already
-# closed, and the idle current until then and the switch's injection add about 10 mV on
-# range 0 (3 mV on range 3), so the held drop is read once both have settled.
+# drop of a slice as the range comparators decide; before the flash mux closes; as the
+# flash reads it
+# The int switch opens about 3 ns after the edge, when the range switch is already closed,
+# and the idle current until then and the switch's injection add about 11 mV on range 0
+# and 2 mV on range 3 (ss_cold), so the held drop is read after both.
 READ_HELD = 110e-9
 READ_SHARED = 190e-9
 READ_FLASH = 249e-9
@@ -190,6 +190,12 @@ def front_end(code, sources=False, start=None):
     text = blocks.sub("", text)
     if "$ROOT" in text or "rtrim" not in text and "vtrim" not in text:
         raise SimulationError("front_end.inc: unexpected layout")
+    # Start the bank's rail loop near its idle state. Without this, source stepping failed
+    # at ss_cold (trim codes 16 and 22), and the transient op that followed left the rail
+    # and the reference off, with a pedestal of 9 mV.
+    text += ("\n* rail loop near its idle state\n"
+             ".nodeset v(xbank.rail)={vdd-0.13} v(xbank.vclamp)={vdd-0.19}\n"
+             "+ v(xbank.xrail.replica)={vdd*5/9} v(xbank.xrail.clamplevel)={vdd*5/9}\n")
     return text
 
 

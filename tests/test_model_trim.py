@@ -61,7 +61,7 @@ class Deck(unittest.TestCase):
         self.assertIn("rtrim2 logic_high trim2 200", early)
         self.assertIn("rtrim1 vss trim1 200", early)
         self.assertIn("meas tran early_seen0 find v(cap00) at=649.0n", early)
-        self.assertIn("meas tran early_held1 find v(cap01) at=601.0n", early)
+        self.assertIn("meas tran early_held1 find v(cap01) at=610.0n", early)
         self.assertIn("print early_held", early)
         self.assertIn(".ic v(xbias.held)=0.500000 v(xbias.xloop.amp)=0.510000", early)
         initial = [line for line in early.splitlines() if line.startswith(".ic")]
