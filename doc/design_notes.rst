@@ -841,22 +841,38 @@ Held drop read before the INT switch opened
    The model read the held drop 101 ns into its slice, but range 0's INT
    switch opens about 3 ns after the edge (gate at half swing at 103 ns at
    ss_cold), while the range switch is already closed. A scratch deck on
-   benches/front_end.inc at ss_cold, with range 0's range switch held open,
-   shows the capacitor still integrating the output's idle current at
-   2.7 mV/ns and then taking the switch's injection, 10.3 mV of drop in all
-   from 101 to 104 ns at every drop from 0.26 to 0.46 V. With the range
-   switch closed the sampled node, precharged to the window top, adds 5 to
-   2 mV more over that span and nothing at the window top, and the range
-   path leaves the drop within 0.1 mV from 110 ns until the flash connects.
-   The model's fit of the drop at 190 ns against that at 101 ns gave a
-   slope of 0.986 and an offset of 19 mV, so the flash thresholds were taken
-   back 13 to 16 mV below the drop that the flash sees, while the range
-   thresholds from range_trip, whose held capacitor has no INT switch, were
-   not moved. The top code of ranges 0 to 3 then read 1.71 steps and
-   recon_ratio_ladder_bin 1.19 at ss_cold. The added drop is real and every
-   comparator sees it, and it is 11 mV on range 0 but 0.3 mV on range 4
-   (switch width and idle current), so the model now reads the held drop at
+   benches/front_end.inc at ss_cold, with the bank of the earlier design
+   (range 0's switch 4 um wide) and range 0's range switch held open, shows
+   the capacitor still integrating the output's idle current at 2.7 mV/ns
+   and then taking the switch's injection, 10.3 mV of drop in all from 101
+   to 104 ns at every drop from 0.26 to 0.46 V. With the range switch closed
+   the sampled node, precharged to the window top, adds 2 to 5 mV more below
+   the top and nothing at it. The model's fit of the drop at 190 ns against
+   that at 101 ns gave a slope of 0.986 and an offset of 19 mV, so the flash
+   thresholds were taken back 13 to 16 mV below the drop that the flash
+   sees, while the range thresholds from range_trip, whose held capacitor has
+   no INT switch, were not moved. The top code of ranges 0 to 3 then read
+   1.71 steps and recon_ratio_ladder_bin 1.19 at ss_cold. The added drop is
+   real and every comparator sees it, but it differs by range (with the 8 um
+   switch, 16 mV on range 0 and 2 mV on range 3 at the window top at
+   ss_cold, and about 0 on range 4), so the model now reads the held drop at
    110 ns, after the switch has opened and the sampled node has settled.
+   From there to the flash's connection the drop moves by under 0.7 mV. The
+   model bench then reads a top code of 1.00, 1.14 and 0.71 steps and
+   recon_ratio_ladder_bin 0.804, 0.821 and 0.815 at tt, ss_cold and ff_hot.
+   The top code at ff_hot is narrow because the flash's own thresholds sit
+   high there (t14 at 615.0 mV against 610.3 mV, t0 at 322.9 mV against
+   315.0 mV, as the flash sees them), while the range comparators trip at
+   the window top.
+
+Rail loop off after source stepping failed
+   The first model bench at ss_cold with the bank's new clamp follower
+   stopped at "pedestal does not rise with the trim code". At trim codes 16
+   and 22 gmin and source stepping failed, and the transient op that ngspice
+   falls back to left the bank's rail at 0.60 V and the reference's held node
+   at 0.47 V in place of 1.58 V and 1.14 V, so the pedestal read 9 mV. The
+   model's front-end decks now set nodes of the rail loop near their idle
+   values (.nodeset), and source stepping completes at every code.
 
 Coarse flash brackets in the model
    The model's flash thresholds came from the dnl search with brackets of

@@ -85,13 +85,13 @@ Range  Pulse charges (pC)
 The held drop is read 110 ns after its slice starts. The range comparator's
 switch closes at the clock edge, but the INT switch opens about 3 ns later, and
 until then the capacitor keeps integrating the output's idle current. With the
-switch's charge injection this adds about 11 mV on range 0 and 2 mV on range 3
-at ss_cold, and every comparator sees it, so the drop is read once the switch
-is open and the sampled node has settled with the capacitor. A pulse's signal
-is its drop less the pedestal of the same CapID, interpolated between the
-nearest empty slices, and the carry is read the same way in the slice after
-it. The pedestals in the file are those of the last empty
-slice of each CapID. The gain of a range is the least-squares slope through zero
+switch's charge injection this adds about 16 mV on range 0 and 2 mV on range 3
+at the window top at ss_cold. Every comparator sees it, so the drop is read
+once the switch is open and the sampled node has settled with the capacitor.
+A pulse's signal is its drop less the pedestal of the same CapID, interpolated
+between the nearest empty slices, and the carry is read the same way in the
+slice after it. The pedestals in the file are those of the last empty slice
+of each CapID. The gain of a range is the least-squares slope through zero
 of its four window signals against charge, and every CapID of the range gets it.
 With one point a CapID, a CapID's own gain can't be told apart from the range's
 compression across its window (2 to 3 % at ss_cold), and the four CapIDs are
@@ -182,6 +182,13 @@ warm start and trtol 30 in the flash search, the trim codes are again 19, 21
 and 16, the flash reads 0.008, 0.032 and 0.006 LSB of DNL, recon_ratio reads
 0.784, 0.837 and 0.818, and a corner of the model bench took about 8 CPU
 minutes.
+
+With the held drop read at 110 ns (Front-end run), `signoff sim
+signoff/lipsplitcolumn.toml model -j 1` at tt, ss_cold and ff_hot gives trim
+codes 20, 22 and 17, a top code of ranges 0 to 3 of 1.00, 1.14 and 0.71
+ladder steps, and recon_ratio_ladder_bin and recon_ratio of 0.804, 0.821 and
+0.815. The line from the held drop to the flash's connection has a slope of
+1.002 and an offset of -0.7 to -1.5 mV.
 
 The split ratios here are ratios of drop per unit charge, so they hold the
 capacitance ratio of the two nodes as well as the splitter's. The split row of

@@ -49,7 +49,7 @@ WARM_OPTIONS = "option klu reltol=5e-2"
 # drop of a slice as the range comparators decide; before the flash mux closes; as the
 # flash reads it
 # The int switch opens about 3 ns after the edge, when the range switch is already closed,
-# and the idle current until then and the switch's injection add about 11 mV on range 0
+# and the idle current until then and the switch's injection add about 16 mV on range 0
 # and 2 mV on range 3 (ss_cold), so the held drop is read after both.
 READ_HELD = 110e-9
 READ_SHARED = 190e-9
