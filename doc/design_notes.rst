@@ -834,8 +834,9 @@ Top code wider than a step
    CapIDs, the least charge that reaches mantissa 15 and the charge at which
    the next range takes over, and reconstructs the top code to their middle
    with their difference as its bin. With a step as the bin of every code the
-   sweep still reads 1.14 to 1.35, which signoff/pending lists. The cause is
-   in the range comparators' threshold and is not mended.
+   sweep still read 1.14 to 1.35. The range comparators' threshold was
+   mended later, and the rest of the width came from the model's held drop
+   (Held drop read before the INT switch opened).
 
 Held drop read before the INT switch opened
    The model read the held drop 101 ns into its slice, but range 0's INT
