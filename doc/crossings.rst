@@ -6,8 +6,8 @@ and cold, and fast devices with high supply and hot, with resistors and
 capacitors moving the same way. The shortest bench of each block was run once
 more at the crossings that the specification's ranges allow, with the core
 simulated from its extracted layout and the other blocks as schematics. The
-runs are `make crossings` (signoff/extra/crossings.toml) at commit 35c7e08
-with the core routing of commit 7096ef0, outside CI. Every figure in the table
+runs are `make crossings` (signoff/extra/crossings.toml) at commit aa96bf0,
+after the range outputs were redesigned, outside CI. Every figure in the table
 is from that run. The limit is the locked row's, or the project's where the
 specification gives none.
 
@@ -70,45 +70,69 @@ Results
      - ff_rc_high
      - tt_1v71_rc_low
    * - split (error_pct, at most 8 %)
-     - 1.62
-     - 2.47
-     - 2.63
-     - 1.84
-     - 2.17
-     - 2.05
-     - 2.21
-   * - linearity (error_ratio, at most 1)
-     - 0.43
-     - 0.81
+     - 0.64
+     - 1.41
+     - 0.92
+     - 0.16
+     - 1.06
      - 0.66
-     - 0.34
-     - 1.013 (missed)
-     - 0.10
-     - 0.98
+     - 0.85
+   * - linearity (error_ratio, at most 1)
+     - 0.15
+     - 0.17
+     - 0.17
+     - 0.19
+     - 0.21
+     - 0.26
+     - 0.15
+   * - linearity (theft_fc, at most 2 fC, pending)
+     - 7.6
+     - 19.1
+     - 15.5
+     - 10.2
+     - 10.7
+     - 9.3
+     - 14.3
    * - carry (carry_pct, at most 1.5 %)
-     - 0.67
-     - 0.86
-     - 1.48
-     - 1.31
-     - 0.07
-     - 1.72 (missed)
-     - 0.35
+     - 0.24
+     - 0.31
+     - 0.36
+     - 0.38
+     - 0.72
+     - 0.53
+     - 0.57
+   * - carry (carry_ratio, stretch, at most 1)
+     - 0.62
+     - 1.05 (missed)
+     - 1.18 (missed)
+     - 0.36
+     - 1.04 (missed)
+     - 0.84
+     - 0.88
+   * - carry (straddle_ratio, at most 1)
+     - 0.25
+     - 0.21
+     - 0.21
+     - 0.30
+     - 0.32
+     - 0.05
+     - 0.23
    * - dnl, nominal (dnl_lsb, at most 0.6 LSB)
-     - 0.040
-     - 0.025
-     - 0.043
-     - 0.042
-     - 0.038
-     - 0.032
-     - 0.045
-   * - range_trip (trip_offset_worst_mv)
-     - 8.9
-     - 7.7
-     - 7.7
-     - 8.6
-     - 9.6
-     - 7.4
-     - 9.9
+     - 0.138
+     - 0.063
+     - 0.009
+     - 0.037
+     - 0.074
+     - 0.009
+     - 0.073
+   * - range_trip (trip_above_top_worst_mv, at most 5 mV)
+     - 2.41
+     - 1.95
+     - 0.26
+     - 0.83
+     - 3.01
+     - 0.52
+     - 2.06
    * - stability (pm_deg, at least 45 deg)
      - 63.6
      - 67.9
@@ -118,38 +142,31 @@ Results
      - 64.0
      - 66.0
    * - startup (settle_us, at most 10 us)
-     - 5.08
+     - 5.90
      - 5.98
-     - 4.58
-     - 4.07
-     - 6.18
-     - 4.07
-     - 5.38
+     - 4.91
+     - 5.19
+     - 6.99
+     - 4.30
+     - 6.35
 
-Two figures miss. Linearity at ss_rc_low reads 1.013 on range 3, whose drop
-at the top of its range reaches 0.619 V with low capacitors, past the window
-top where the INT switch starts to leave saturation. Carry at ff_rc_high reads
-1.72 %, from the out0 step at overload that the carry_sweep row also shows,
-and stands in signoff/pending.
+Linearity, carry, straddle, dnl, the range trip, stability and start-up hold
+at every crossing. The linearity miss at ss_rc_low (1.013) and the carry miss
+at ff_rc_high (1.72 %) of the first crossing run are gone: the linearity bench
+now places each range's charges inside its window at the corner, and the range
+outputs no longer collapse after an overload (design notes, Range outputs).
 
-The linearity bench has since placed its charges inside each range's window
-at the corner that it runs (design notes, Linearity charges at the corner).
-`signoff sim signoff/extra/crossings.toml linearity --corner ss_rc_low` then
-reads 0.584, with range 3's top at 0.535 V (extracted core, schematic bank).
+The carry sweep misses at three crossings. At ss_1v71_85c (1 pC) and
+ff_1v71_85c (0.8 pC) range 0 has just overloaded, and at 1.71 V and 85 C the
+catch still leaves its output under its idle level at the slice end (review
+row E4). At ss_rc_low the worst is 9 pC, whose next slice reads 1.56 % of it
+low, the booster's recovery after a large pulse (datasheet, Error budget).
+These stand in signoff/pending with the carry_sweep row.
 
-Every range comparator decided low below and high above its tap at every
-crossing. Carry at ff_1v71_85c (1.48 %) leaves little margin. Carry at
-ss_rc_low and linearity at ff_rc_high read far below the other crossings,
-which was not investigated further.
+The short-pulse theft figure misses at every crossing, as at the locked
+corners (signal_theft in signoff/pending). Nominal dnl reads 0.138 LSB at
+ss_1v89_0c, where it read 0.040 before the window-top copy was made faster,
+and 0.009 to 0.074 LSB elsewhere.
 
-The range preamps were cascoded and the window-top copy made faster after that
-run (doc/design_notes.rst). range_trip at the seven crossings on the changed
-schematic, run one crossing at a time with `signoff sim
-signoff/extra/crossings.toml range_trip` outside CI, reads trip_offset_worst_mv
-0.51 to 0.93 mV, against 7.4 to 9.9 mV in the table, and trips from -0.52 mV
-(ff_rc_high, range 4) to +3.01 mV (ss_rc_low, ranges 0 to 3) of held drop from
-the window top.
-
-tt_1v71_rc_low is the low-MIM full-scale case. Range 4 holds 0.468 V at the
-top of the linearity sweep, below the 0.570 V window top, so 9 pC stays inside
-the window there.
+tt_1v71_rc_low is the low-MIM full-scale case, and 9 pC stays inside range 4's
+window there (linearity holds with its top charge at 9 pC).

@@ -348,7 +348,10 @@ code is reconstructed to the middle of the two, with their difference as its
 bin. The model figures of this section come from the CI run of c1d986e, in
 which the range comparators tripped 11 to 20 mV of held drop above the window
 top and that code was 1.9 to 2.3 ladder steps wide. The comparators now trip
-within 3 mV of it (Transfer function), so the top code is about one step wide.
+within 3 mV of it (Transfer function), and the top code is 1.00, 1.14 and 0.71
+steps wide at tt, ss_cold and ff_hot (model bench at each corner, extracted
+core, schematic blocks). At ff_hot it is narrower because the flash's own
+thresholds sit 5 to 8 mV high there.
 
 The calibration and a reconstruction sweep of 310 charges from 20 fC to 9 pC
 (2 % steps, each pulse after an empty slice, over every CapID) run through
@@ -454,8 +457,9 @@ come from the CI run of commit c1d986e.
        CI run of c1d986e they tripped 11 to 20 mV above it, and the top code
        of ranges 0 to 3 was 2.0 to 2.3 steps wide
      - the top code is calibrated by its own edges
-     - inside its own bin; 1.14 to 1.34 with a step as its bin in the CI run
-       of c1d986e (signoff/pending)
+     - inside its own bin; with a step as its bin, 1.14 to 1.34 in the CI run
+       of c1d986e and 0.80 to 0.82 in the model bench runs of the range-output
+       redesign (reconstruction_ladder_bin row)
    * - calibration residual
      - recon_ratio 0.78, 0.84 and 0.82 at tt, ss_cold and ff_hot (model)
      - the model's total over the sweep
