@@ -216,3 +216,10 @@ cwrst3 rst3 vss 10f
 + reference_diode=0.54 reference_mirror=0.54
 .ic v(xbias.held)={reference_held} v(xbias.xloop.amp)={reference_amp}
 + v(xbias.xloop.gate)={reference_gate} v(xbias.diode)={reference_diode} v(xbias.mirror)={reference_mirror}
+
+* rail loop near its idle state
+* without it source stepping failed at ss_cold in the model's trim runs and in a split
+* mismatch sample, and the transient op that followed left the rail and the reference
+* off for the whole run
+.nodeset v(xbank.rail)={vdd-0.13} v(xbank.vclamp)={vdd-0.19}
++ v(xbank.xrail.replica)={vdd*5/9} v(xbank.xrail.clamplevel)={vdd*5/9}

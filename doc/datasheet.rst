@@ -77,7 +77,8 @@ Blocks
        by layout/core.tcl
    * - integrator bank
      - blocks/integrator_bank.sp
-     - 20 MIM capacitors, reset pfets, INT switches and their drivers, clamps
+     - 20 MIM capacitors, reset pfets, INT switches and their drivers, the INT
+       rail regulator, catches, clamps
    * - range comparators
      - blocks/range_comparators.sp
      - five preamp and StrongARM comparators with CapID input switches

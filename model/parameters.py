@@ -190,12 +190,6 @@ def front_end(code, sources=False, start=None):
     text = blocks.sub("", text)
     if "$ROOT" in text or "rtrim" not in text and "vtrim" not in text:
         raise SimulationError("front_end.inc: unexpected layout")
-    # Start the bank's rail loop near its idle state. Without this, source stepping failed
-    # at ss_cold (trim codes 16 and 22), and the transient op that followed left the rail
-    # and the reference off, with a pedestal of 9 mV.
-    text += ("\n* rail loop near its idle state\n"
-             ".nodeset v(xbank.rail)={vdd-0.13} v(xbank.vclamp)={vdd-0.19}\n"
-             "+ v(xbank.xrail.replica)={vdd*5/9} v(xbank.xrail.clamplevel)={vdd*5/9}\n")
     return text
 
 

@@ -10,7 +10,7 @@ sets, counted by the CapID, take turns so that one integrates while the others
 are compared, digitized and reset.
 
 ```
-            vdd ──┬──────────── integrator bank (20 MIM, reset, clamp, INT switches)
+            vdd ──┬──────────── integrator bank (20 MIM, reset, INT switches on a rail, catches, clamps)
                   │                  │ cap<r><c>              │ cap<r><c>
  line 10 pF ─50Ω─ in ─ core ── out0..out4 ─┘      range comparators (5)    flash mux ─ buffer ─ 15 comparators
                   │   (splitter 8,4,2,1,1 + cascodes     │ above[4:0]                 │ therm[14:0]
