@@ -217,9 +217,11 @@ cwrst3 rst3 vss 10f
 .ic v(xbias.held)={reference_held} v(xbias.xloop.amp)={reference_amp}
 + v(xbias.xloop.gate)={reference_gate} v(xbias.diode)={reference_diode} v(xbias.mirror)={reference_mirror}
 
-* rail loop near its idle state
-* without it source stepping failed at ss_cold in the model's trim runs and in a split
-* mismatch sample, and the transient op that followed left the rail and the reference
-* off for the whole run
+* operating point
+* without these, gmin and source stepping failed at ss_cold in the model's trim runs and
+* in split mismatch samples, and the transient op that followed left the rail and the
+* reference off for the whole run. 1 tohm from every node to ground leaks about 1.5 pa
+* from a held capacitor, under 1 ac in a rotation.
+.option rshunt=1e12
 .nodeset v(xbank.rail)={vdd-0.13} v(xbank.vclamp)={vdd-0.19}
 + v(xbank.xrail.replica)={vdd*5/9} v(xbank.xrail.clamplevel)={vdd*5/9}

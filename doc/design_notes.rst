@@ -453,6 +453,16 @@ Operating point under the signoff compatibility mode
    follower rather than as one very wide device at a very low density, which
    failed in the same way.
 
+   A CI run on a clean clone of 660a35b still lost one split mismatch sample
+   at ss_cold to the transient fallback ('a range took no signal charge').
+   front_end.inc now gives the rail loop's nodes a .nodeset near their idle
+   state, as the model's decks already did, and the 20 split samples at ss_cold
+   then converged (`signoff sim ... split --corner ss_cold --samples 20`, worst
+   4.80 %). The next clean-clone run lost tt sample 20 the same way. With
+   rshunt of 1 Tohm on every node of the front-end decks that sample's deck
+   converges by gmin stepping, and the 20 samples at tt converge with no
+   transient fallback (worst 4.48 %).
+
 Clamp current under short pulses
    10 ns and 20 ns pulses at the window tops (linearity bench) lost up to 23,
    18 and 18 fC at tt, ss_cold and ff_hot with the clamp replica at 1 uA and
