@@ -21,41 +21,36 @@ are compared, digitized and reset.
 
 ## Results
 
-The figures below come from one `.ci/run` (that is, `make test`) on a clean clone of commit c1d986e, at the three locked corners: tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and the run printed 169.6 CPU minutes (31 minutes on 8 cores). Two later clean-clone runs, of ad467f8 and 5b94487, gave the same figures and printed 179.4 and 186.5 CPU minutes, so the aim of 180 is not met reliably and stands in signoff/pending. The core (splitter, cascodes and booster) is drawn by layout/core.tcl, and every bench that holds it simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The model rows come from the real-number model with parameters that block runs give at the same corner.
+The range outputs were redesigned after the last full CI record: the INT gates run from a regulated rail, each capacitor has a catch gated with its own INT switch, the handover is break-before-make, and the trim DAC's window-top copy and the range preamps were changed so that the range comparators trip at the window top. The figures below come from `signoff sim` runs of single benches at the three locked corners on the commits from 1b8bbe1 to b95f7a7 (extracted core, other blocks schematic; the model rows from the real-number model with parameters from block runs at the same corner); the carry, linearity, model and channel figures are from aa96bf0 and 73529b2, whose bank is the final one, and the stability and start-up figures from 1b8bbe1 and 8e37b07, before the last changes to the switches and clamps. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| split_ratio (split.error_pct), extracted core | at most 8 % | 1.95 | 2.08 | 1.86 | met |
-| split_ratio_mismatch, 20 samples a corner, extracted core | at most 8 % | worst 4.13 | worst 4.39 | worst 3.84 | met |
-| split_ratio_extracted (signoff/core.toml), extracted core alone | at most 8 % | 1.95 | 2.08 | 1.86 | met, with DRC and LVS clean |
-| linearity (linearity.error_ratio), extracted core | at most 1 | 0.50 | 0.63 | 0.78 | met |
-| carry (carry.carry_pct), extracted core | at most 1.5 % | 0.78 | 0.86 | 1.47 | met, small margin at ff_hot |
-| noise (noise.enc_fc, .noise estimate), extracted core | at most 5 fC | 0.87 | 0.86 | 0.89 | met |
-| dnl, 10 samples at tt (dnl.dnl_lsb), flash schematic | at most 0.6 LSB | 0.17 to 0.29 | | | met |
-| reconstruction (model.recon_ratio), model | at most 1 | 0.78 | 0.84 | 0.82 | met |
-| power (channel.power_mw), whole channel, extracted core | at most 0.9 mW | 0.86 | (0.78) | (1.02) | met at tt, the only corner specified |
-| function_typical (channel.code_errors), whole channel, extracted core | 0 | 0 | (5) | (5) | met at tt, the only corner required |
-| function_corners (channel.function_errors), whole channel, extracted core | 0 | 0 | 0 | 0 | met |
-| model_agreement (channel.model_disagree), whole channel with extracted core, and model | 0 | 0 | 0 | 0 | met |
-| stability (stability.pm_deg, worst loop), schematics with the loops opened | at least 45 deg | 64.9 | 66.0 | 64.0 | met |
-| startup (startup.settle_us), trim DAC schematic | at most 10 us | 4.88 | 5.97 | 4.28 | met |
-| capid_pedestal, stretch, whole channel, extracted core | at most 0.25 LSB | 0.045 | 0.030 | 0.059 | met, gates nothing |
-| carry_stretch, stretch, extracted core | at most 0.5 % | 0.78 | 0.86 | 1.47 | missed, gates nothing |
-| carry_sweep (project row, carry.carry_ratio), stretch, extracted core | at most 1 | 1.85 | 1.43 | 3.63 | missed, pending |
-| straddle (project row, carry.straddle_ratio), extracted core | at most 1 | 0.32 | 0.38 | 0.13 | met |
-| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| flow_routing, flow_slack (sky130hd, 5 % derate) | 0, at least 0 ns | 0 violations, 0.059 ns | | | met |
-| switch_drivers (project row, flow.decoded_switch_lines) | 0 | 0 | | | met |
+| split_ratio (split.error_pct), extracted core | at most 8 % | 0.73 | 1.03 | | met (b95f7a7) |
+| split_ratio_mismatch, 20 samples, extracted core | at most 8 % | worst 4.48 | worst 4.80 | | met (b95f7a7) |
+| linearity (linearity.error_ratio) | at most 1 | 0.17 | 0.16 | 0.18 | met |
+| carry (carry.carry_pct), 2 pC | at most 1.5 % | 0.18 | 0.03 | 0.21 | met |
+| carry_handover (project row, same figure) | at most 1.2 % | 0.18 | 0.03 | 0.21 | met |
+| carry_stretch, stretch | at most 0.5 % | 0.18 | 0.03 | 0.21 | met, gates nothing |
+| carry_sweep (project row, carry.carry_ratio), stretch | at most 1 | 0.45 | 0.55 | 1.08 | missed at ff_hot, pending |
+| straddle (project row) | at most 1 | 0.27 | 0.31 | 0.14 | met |
+| signal_theft (project row, linearity.theft_fc) | at most 2 fC | 7.1 | 12.4 | 10.4 | missed, pending |
+| range_threshold (project row, range_trip) | at most 5 mV | 1.62 | 2.80 | 0.29 | met |
+| noise (.noise estimate) | at most 5 fC | 0.86 | 0.85 | 0.87 | met |
+| reconstruction (model.recon_ratio), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
+| reconstruction_ladder_bin (project row), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
+| power and power_budget, whole channel | at most 0.9 and 0.88 mW | 0.877 | | | met at tt, the only corner specified |
+| function_typical, function_corners, model_agreement, whole channel at tt | 0 | 0, 0, 0 | | | met at tt in that run |
+| capid_pedestal, stretch | at most 0.25 LSB | 0.049 | | | met |
+| stability (worst loop; the int rail loop) | at least 45 deg | 64.9 (93.5) | 66.0 (102.0) | 64.0 (91.2) | met |
+| startup (settle_us, with the int rail) | at most 10 us | 5.42 | 5.98 | 5.66 | met |
 
-Figures in parentheses belong to corners that the row does not judge. The uncalibrated codes at ss_cold and ff_hot move with the MIM corner by about 15 %. The planted faults were all caught in the same run: capid_label by logic_bench (397 failures), reference_compensation by stability (22.6 deg at tt), range4_capacitor by linearity (6.57 at ff_hot), and split_unit_length and core_drain_range by LVS. ladder_section, added after that run, draws one flash ladder section two units long and is caught by the reconstruction row (recon_ratio 1.397 against 0.784 at tt, model bench on a patched copy of 79c6046, extracted core). The channel bench runs the logic built with a start-up count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner; the count of 32 is checked by the logic testbench and by the power-up run. The datasheet's performance table (doc/performance.rst, made by `make datasheet`) holds every row at every corner with its margin, and the datasheet gives the error budget.
+A clean-clone `.ci/run` of 3a6fa0e passed every locked and project row at every corner, and caught all four planted circuit and logic faults and the layout faults, except signal_theft (pending) and one split mismatch sample at tt, whose operating point fell back on ngspice's transient solution; b95f7a7 adds rshunt to the front-end decks for it (design notes, Operating point under the signoff compatibility mode). The earlier run of 660a35b failed the same way at one ss_cold sample. The datasheet's performance table (doc/performance.rst) and the plots doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png still come from the CI run of c1d986e, before the redesign.
 
-The calibrated reconstruction counts the calibrated width of each code as its bin. The top code of ranges 0 to 3 is 2.0 to 2.3 ladder steps wide, because the range comparators trip 11 to 20 mV above the window top, and with a ladder step as the bin of every code the sweep reads 1.14, 1.34 and 1.16 at tt, ss_cold and ff_hot. These are model figures, with parameters from block runs on the extracted core, printed by the model bench in the same CI run. That reading stands in signoff/pending.
+The crossed corners are in doc/crossings.rst (make crossings on aa96bf0). Linearity, carry, straddle, dnl, the range trip, stability and start-up hold at all seven. The carry sweep misses at three of them and the short-pulse theft at every one; both stand in signoff/pending.
 
-The crossed corners are in doc/crossings.rst. Linearity misses at one crossing and carry at another, and both stand in signoff/pending.
+Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons: carry_sweep at ff_hot and three crossings (a front-end tail after small pulses at ff_hot, and the step that the catch still leaves at 1.71 V and 85 C), signal_theft (the output clamps take signal while a short pulse pulls their outputs down, and the top charges of ranges 2 to 4 in 10 ns draw up to 900 uA, beyond the 186 uA of a full-scale pulse), full_scale_headroom (outputs 0.683 to 0.689 V at 9 pC at ss_cold against 0.7 V), and the CI CPU time. CI prints that list.
 
-The datasheet (doc/datasheet.rst) describes the design, its ports, timing, start-up, transfer function and calibration, its performance at every corner, the error budget and the layout, doc/model.rst the real-number model, its calibration and its comparison with the transistors, doc/design_review.rst the reviews of the plan and of the first channel, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core. doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png are drawn by doc/plot_model.py and doc/plot_dnl.py (`make datasheet`, which needs matplotlib) from the CI run of commit c1d986e.
-
-Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons. CI prints that list.
+The datasheet (doc/datasheet.rst) describes the design, its ports, timing, input timing, start-up, transfer function and calibration, its performance and the error budget, doc/model.rst the real-number model, doc/design_review.rst the reviews of the plan, of the channel and of the range outputs, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
 
 ## Use
 
