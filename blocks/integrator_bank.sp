@@ -48,7 +48,7 @@ xreplicasink replica nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 
 * clamp gate
 * a second replica, outside the loop, sets the clamp replica's source. it is narrow, so
-* at the same current it sits about 50 mv under the idle level, and a clamp passes a few
+* at the same current it sits about 80 mv under the idle level, and a clamp passes a few
 * na at the idle level. the clamp replica's 400 um would otherwise slow the loop.
 xfollower vdd rail clamplevel vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.5 ua, six times the replica's density
 xfollowersink clamplevel nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 ua, four fifths from the clamp replica
@@ -107,9 +107,9 @@ xreset42 cap42 rstn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 xreset43 cap43 rstn3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * int switches, common gate
-* ranges 0 and 1 are wide enough to pass an overload's current from a caught capacitor
-* with their output above 0.7 v at 1.71 v. ranges 2 to 4 keep 2 um, because a short
-* pulse at the top of their windows draws as much current as one at range 1's.
+* ranges 0 and 1 are twice as wide, to pass an overload's current from a caught
+* capacitor with their output near 0.7 v at 1.71 v. ranges 2 to 4 keep 2 um, because a
+* short pulse at the top of their windows draws as much current as one at range 1's.
 xint00 cap00 gate0 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xint01 cap01 gate1 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xint02 cap02 gate2 out0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
