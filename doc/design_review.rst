@@ -342,19 +342,22 @@ who ran schematic decks with ideal current sinks for the splitter.
        13.3, 6.4 and 23.2 fC to clamp1 at tt, ss_cold and ff_hot, and range 4
        at 9 pC 11 to 23 fC, with an ideal splitter.
      - high
-     - The clamp replica is five times larger, so a clamp passes a fifth of
-       the current at every level. The loss is smaller but the budget of 2 fC
-       is not met, because a clamp that takes nothing under a short pulse
-       cannot hold an overloaded output at full scale.
+     - The clamp replica sits on a narrow follower about 80 mV under the
+       idle level. The loss is smaller (7.1, 12.4 and 10.4 fC at the window
+       tops, range 4 at 10 ns the worst) but the budget of 2 fC is not met,
+       because a clamp that takes nothing under a short pulse cannot hold an
+       overloaded output at full scale.
      - signal_theft (pending)
    * - E2
      - At 9 pC the range outputs fall under 0.7 V at 1.71 V: 0.65 to 0.68 V
        at ss_cold and 0.60 to 0.64 V at ss, 1.71 V, 85 C, so the cascodes of
        ranges 0 to 2 leave saturation while range 4 is read.
      - high
-     - Not fixed. Linearity of range 3 and 4 at those corners is the
-       measure: 0.39 at ss_cold. A floor that acts only on an overloaded
-       range (through the catch, with wider switches) is the way on.
+     - Int switches and catches of ranges 0 and 1 are twice as wide, which
+       brought the outputs to 0.70 to 0.72 V, but the weaker clamps of E1
+       leave them at 0.683 to 0.689 V at ss_cold. Linearity of ranges 3 and
+       4 there reads 0.16. A floor that acts only on an overloaded range is
+       the way on.
      - linearity at ss_cold and the 1.71 V crossings (pending row
        full_scale_headroom)
    * - E3
@@ -362,7 +365,9 @@ who ran schematic decks with ideal current sinks for the splitter.
        and ff_hot, above 20 nA, because out0 idles 14 to 39 mV below the
        replica's source.
      - medium
-     - The replica is five times larger, so 8 to 19 nA.
+     - The clamp replica sits on its own follower under the idle level, and
+       a range 0 clamp at the replica's level passes 2.9, 1.3 and 7.1 nA at
+       tt, ss_cold and ff_hot (DC runs).
      - idle clamp current at every corner (not yet a bench figure)
    * - E4
      - After an overload the outputs sit 30 to 61 mV below their idle level
