@@ -44,11 +44,11 @@ The range outputs were redesigned after the last full CI record: the INT gates r
 | stability (worst loop; the int rail loop) | at least 45 deg | 64.9 (93.5) | 66.0 (102.0) | 64.0 (91.2) | met |
 | startup (settle_us, with the int rail) | at most 10 us | 5.42 | 5.98 | 5.66 | met |
 
-A clean-clone `.ci/run` of 3a6fa0e passed every locked and project row at every corner, and caught all four planted circuit and logic faults and the layout faults, except signal_theft (pending) and one split mismatch sample at tt, whose operating point fell back on ngspice's transient solution; b95f7a7 adds rshunt to the front-end decks for it (design notes, Operating point under the signoff compatibility mode). The earlier run of 660a35b failed the same way at one ss_cold sample. The datasheet's performance table (doc/performance.rst) and the plots doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png still come from the CI run of c1d986e, before the redesign.
+A `.ci/run` on a clean clone of b95f7a7, with an empty HOME and nothing else running, ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/lipsplitcolumn.toml: 23 of 24 spec items passed at every corner, the only open one being signal_theft, which stands in signoff/pending, and all six planted faults were caught (four in the channel configuration, two in the core's). It printed 143.1 CPU minutes (28 minutes on 8 cores). The clean-clone runs of 660a35b and 3a6fa0e before it each lost one split mismatch sample to ngspice's transient operating point, which b95f7a7 mends (design notes, Operating point under the signoff compatibility mode). The datasheet's performance table (doc/performance.rst) and the plots doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png still come from the CI run of c1d986e, before the redesign, because doc/performance_table.py does not yet know the new project rows.
 
 The crossed corners are in doc/crossings.rst (make crossings on aa96bf0). Linearity, carry, straddle, dnl, the range trip, stability and start-up hold at all seven. The carry sweep misses at three of them and the short-pulse theft at every one; both stand in signoff/pending.
 
-Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons: carry_sweep at ff_hot and three crossings (a front-end tail after small pulses at ff_hot, and the step that the catch still leaves at 1.71 V and 85 C), signal_theft (the output clamps take signal while a short pulse pulls their outputs down, and the top charges of ranges 2 to 4 in 10 ns draw up to 900 uA, beyond the 186 uA of a full-scale pulse), full_scale_headroom (outputs 0.683 to 0.689 V at 9 pC at ss_cold against 0.7 V), and the CI CPU time. CI prints that list.
+Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons: carry_sweep at ff_hot and three crossings (a front-end tail after small pulses at ff_hot, and the step that the catch still leaves at 1.71 V and 85 C), signal_theft (the output clamps take signal while a short pulse pulls their outputs down, and the top charges of ranges 2 to 4 in 10 ns draw up to 900 uA, beyond the 186 uA of a full-scale pulse), and full_scale_headroom (outputs 0.683 to 0.689 V at 9 pC at ss_cold against 0.7 V). CI prints that list.
 
 The datasheet (doc/datasheet.rst) describes the design, its ports, timing, input timing, start-up, transfer function and calibration, its performance and the error budget, doc/model.rst the real-number model, doc/design_review.rst the reviews of the plan, of the channel and of the range outputs, and doc/design_notes.rst the failures met in design. doc/channel_transfer.png, drawn by doc/plot_channel.py (`make plots`) from `make channel`, shows the main sequence at tt on an earlier schematic. doc/core_layout.png, drawn by doc/plot_layout.py (`make layout-plot`), shows the drawn core.
 
