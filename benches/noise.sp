@@ -11,16 +11,25 @@ iin line vss dc 0 ac 1
 cline line vss 10p
 rline line in 50
 
-* input sink as a mirror like the bias block's, so that its noise is counted
-isource vdd sinkdiode 1u
-xsinkdiode sinkdiode sinkdiode vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=2 ad=2.15 as=2.15 pd=15.4 ps=15.4
-xsinkfilter sinkdiode sinkgate vss sky130_fd_pr__res_high_po w=0.35 l=150
-xsinkcap sinkgate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsink in sinkgate vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* other bias sinks
-ibias_core ib_core vss 5u
-ibias_bank ib_bank vss 2u
+* bias
+* the trim dac gives the input sink, ib_core and ib_bank from its own mirror, as in the
+* channel, with the trim at 16. its switched-capacitor reference cannot hold an operating
+* point in .noise, so the clock stays low and a current into the reference's mirror
+* diode stands in for it: the charge c*(vdd - vtop) a period that the reference delivers
+* in steady state, from the reference capacitor's own value at the corner and
+* vtop = 2/3 vdd, the flash ladder's ratio (64 of its 96 units). that current is ideal,
+* so the reference's own noise is left out.
+vclock clk vss 0
+vtrim_high trim4 vss {vdd}
+vtrim3 trim3 vss 0
+vtrim2 trim2 vss 0
+vtrim1 trim1 vss 0
+vtrim0 trim0 vss 0
+vtop vtop vss {vdd*2/3}
+xtrim clk trim0 trim1 trim2 trim3 trim4 vtop in ib_core ib_bank ib_range ib_flash vdd vss vpre trim_dac
+iref vdd xtrim.diode 3.6u
+vrange ib_range vss {vdd/2}
+vflash ib_flash vss {vdd/2}
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * noise is a .noise estimate at the operating point of an integrating range, taken in the
@@ -93,6 +102,13 @@ hsense sense vss vprobe0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* reference current at this corner; the mim capacitor is a c inside the kit's subcircuit
+op
+let cref = @c.xtrim.xcref.c1[capacitance]
+let iref = cref * v(vdd) / 3 * 10e6
+alter @iref[dc] = iref
+let reference_ua = iref * 1e6
+echo "reference_ua = $&reference_ua"
 ac lin 1 1k 1k
 let share = mag(v(sense))
 wrdata share.txt share

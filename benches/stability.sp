@@ -3,9 +3,7 @@ loop gain and phase margin of the reference, booster, flash buffer, window-top c
 * every loop is opened by a zero-volt source vz_LOOP between the driving node
 * y_LOOP and the loaded node x_LOOP, with a current source iz_LOOP into x_LOOP.
 * two ac runs, voltage then current injection, give the loop gain by
-* middlebrook's formula, so the driver keeps its load at the break. an inductor
-* break at the booster gate would take the 16 unit gates off the booster output
-* and hide its dominant pole.
+* middlebrook's formula, so the driver keeps its load at the break.
 * bias currents and the held levels of the range outputs come from ideal
 * sources, because the real ones are clocked and have no ac operating point.
 
@@ -45,61 +43,60 @@ iz_reference 0 x_reference dc 0 ac 0
 irail_hold ib_hold 0 2u
 xrail_hold ib_hold rail_hold rail_hold vclamp_hold vdd 0 bank_rail
 
-* booster loop with no signal
-xsplit_idle in_idle x_booster_idle vcas_idle idle0 idle1 idle2 idle3 idle4 0 splitter
-xboost_idle in_idle y_booster_idle vcas_idle bias_idle vdd 0 booster
+* booster loops
+* every feedback path of the booster passes through its amplifier's gate: through the
+* sixteen units and through the two gain diodes, both from the gate bus to in. each
+* loop is opened there, between in (y) and the amplifier's gate (x), so that the units,
+* the diodes and the line stay inside it. blocks/booster.sp ties that gate to in within
+* its subcircuit, so stability_booster is the same subcircuit with the gate brought
+* out; tests/test_stability_bench.py checks that its devices are booster.sp's.
+.subckt stability_booster in amp vg vcas ib_core vdd vss
+xpdiode ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpload vg ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=8.7 as=8.7 pd=60 ps=60
+xamp vg amp vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=0.2 ad=104 as=104 pd=720 ps=720
+xdiode0 vg vg in vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdiode1 vg vg in vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpcas vcas ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcasa vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xcasb casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+* one booster loop at a signal current: splitter, booster, 4.05 ua pedestal sink, 50 ohm
+* into 10 pf of line, and each range output on its int switch and clamp
+.subckt stability_booster_loop gate in rail vclamp vdd signal=0
+xsplit in vg vcas out0 out1 out2 out3 out4 0 splitter
+xboost in gate vg vcas bias vdd 0 stability_booster
+cwire_in in 0 20f
+cwire_vcas vcas 0 10f
+ibias bias 0 5u
+ipedestal in 0 4.05u
+rline in line 50
+cline line 0 10p
+isignal line 0 {signal}
+vhold hold 0 {vdd*0.75}
+xint0 hold rail out0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xint1 hold rail out1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xint2 hold rail out2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint3 hold rail out3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xint4 hold rail out4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp0 vdd vclamp out0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclamp1 vdd vclamp out1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp2 vdd vclamp out2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp3 vdd vclamp out3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp4 vdd vclamp out4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* with no signal, at 40 ua and at full scale (186 ua); the margin is lowest between
+* rest and full scale
+xbooster_idle x_booster_idle y_booster_idle rail_hold vclamp_hold vdd stability_booster_loop signal=0
 vz_booster_idle x_booster_idle y_booster_idle dc 0 ac 1
 iz_booster_idle 0 x_booster_idle dc 0 ac 0
-cwire_in_idle in_idle 0 20f
-cwire_vcas_idle vcas_idle 0 10f
-ibias_idle bias_idle 0 5u
-ipedestal_idle in_idle 0 4.05u
-rline_idle in_idle line_idle 50
-cline_idle line_idle 0 10p
-isignal_idle line_idle 0 0
-xint_idle0 hold_idle0 rail_hold idle0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xint_idle1 hold_idle1 rail_hold idle1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_idle2 hold_idle2 rail_hold idle2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle3 hold_idle3 rail_hold idle3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_idle4 hold_idle4 rail_hold idle4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vhold_idle0 hold_idle0 0 {vdd*0.75}
-vhold_idle1 hold_idle1 0 {vdd*0.75}
-vhold_idle2 hold_idle2 0 {vdd*0.75}
-vhold_idle3 hold_idle3 0 {vdd*0.75}
-vhold_idle4 hold_idle4 0 {vdd*0.75}
-xclamp_idle0 vdd vclamp_hold idle0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclamp_idle1 vdd vclamp_hold idle1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclamp_idle2 vdd vclamp_hold idle2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp_idle3 vdd vclamp_hold idle3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamp_idle4 vdd vclamp_hold idle4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* booster loop at full scale
-xsplit_full in_full x_booster_full vcas_full full0 full1 full2 full3 full4 0 splitter
-xboost_full in_full y_booster_full vcas_full bias_full vdd 0 booster
+xbooster_mid x_booster_mid y_booster_mid rail_hold vclamp_hold vdd stability_booster_loop signal=40u
+vz_booster_mid x_booster_mid y_booster_mid dc 0 ac 1
+iz_booster_mid 0 x_booster_mid dc 0 ac 0
+xbooster_full x_booster_full y_booster_full rail_hold vclamp_hold vdd stability_booster_loop signal=186u
 vz_booster_full x_booster_full y_booster_full dc 0 ac 1
 iz_booster_full 0 x_booster_full dc 0 ac 0
-cwire_in_full in_full 0 20f
-cwire_vcas_full vcas_full 0 10f
-ibias_full bias_full 0 5u
-ipedestal_full in_full 0 4.05u
-rline_full in_full line_full 50
-cline_full line_full 0 10p
-isignal_full line_full 0 186u
-xint_full0 hold_full0 rail_hold full0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xint_full1 hold_full1 rail_hold full1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xint_full2 hold_full2 rail_hold full2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full3 hold_full3 rail_hold full3 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint_full4 hold_full4 rail_hold full4 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vhold_full0 hold_full0 0 {vdd*0.75}
-vhold_full1 hold_full1 0 {vdd*0.75}
-vhold_full2 hold_full2 0 {vdd*0.75}
-vhold_full3 hold_full3 0 {vdd*0.75}
-vhold_full4 hold_full4 0 {vdd*0.75}
-xclamp_full0 vdd vclamp_hold full0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclamp_full1 vdd vclamp_hold full1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclamp_full2 vdd vclamp_hold full2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp_full3 vdd vclamp_hold full3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamp_full4 vdd vclamp_hold full4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flash buffer at the window top and floor, loaded by its fifteen preamps
 xbuffer_top mux_top x_buffer_top y_buffer_top ib_top vdd 0 flash_buffer
@@ -214,7 +211,7 @@ cgate_rail gate_rail 0 70f
 .control
 set num_threads=1
 option klu
-set loops = ( reference booster_idle booster_full buffer_top buffer_floor copy_idle copy_source copy_sink rail )
+set loops = ( reference booster_idle booster_mid booster_full buffer_top buffer_floor copy_idle copy_source copy_sink rail )
 
 * voltage injection
 ac dec 40 100 10g
@@ -235,6 +232,7 @@ foreach loop $loops
   let phase = phase - 360 * floor(phase[0] / 360 + 0.5)
   meas ac ugf_{$loop} when magnitude=1 cross=last
   meas ac phase_{$loop} find phase at=ugf_{$loop}
+  meas ac gain1k_{$loop} find magnitude at=1e3
   let margin = 180 + phase_{$loop}
   echo "pm_deg = $&margin"
 end

@@ -11,7 +11,8 @@ xamp vg in vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=0.2 ad=104 as=104 pd=720 
 
 * gain shaping
 * Two unit-sized diodes from the gate bus to in load the amplifier in proportion to the
-* signal, so the loop gain falls from about 17 at rest to 4 at full scale. They take
+* signal, so the loop gain, opened at the amplifier's gate, falls from about 18 at rest
+* to 15 at full scale at tt (stability bench, gain at 1 khz). They take
 * 2/18 of the input current, which scales every range alike and leaves the split ratio alone.
 xdiode0 vg vg in vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode1 vg vg in vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -8,7 +8,11 @@ more at the crossings that the specification's ranges allow, with the core
 simulated from its extracted layout and the other blocks as schematics. The
 runs are `make crossings` (signoff/extra/crossings.toml) at commit aa96bf0,
 after the range outputs were redesigned, outside CI. Every figure in the table
-is from that run. The limit is the locked row's, or the project's where the
+is from that run but the stability row, which comes from `signoff sim
+signoff/extra/crossings.toml stability` at all seven crossings after the
+stability bench opened the booster loops at the amplifier's gate and added a
+loop at 40 uA of signal; in every crossing its worst loop is a booster loop,
+at 40 or 186 uA. The limit is the locked row's, or the project's where the
 specification gives none.
 
 .. list-table::
@@ -133,14 +137,14 @@ Results
      - 3.01
      - 0.52
      - 2.06
-   * - stability (pm_deg, at least 45 deg)
-     - 63.6
-     - 67.9
-     - 66.1
-     - 61.2
-     - 65.6
-     - 64.0
-     - 66.0
+   * - stability (pm_deg, at least 45 deg; run below)
+     - 50.1
+     - 52.1
+     - 52.2
+     - 50.9
+     - 51.3
+     - 50.8
+     - 52.0
    * - startup (settle_us, at most 10 us)
      - 5.90
      - 5.98
