@@ -380,6 +380,15 @@ count of 8 periods in place of 32, so that its sequence starts 2.4 us sooner;
 the count of 32 is checked by the logic testbench and by the power-up run
 (`make power-up`).
 
+The table's stability and noise rows come from benches that have since
+changed. The stability bench now opens each booster loop at the amplifier's
+gate, with the gain diodes and the units inside the loop, at 0, 40 and 186 uA
+of signal, and the noise bench takes its bias from the trim DAC's mirror.
+`signoff sim` of those benches on b6d108d gives a worst phase margin of 50.8,
+51.3 and 50.8 deg at tt, ss_cold and ff_hot, each in a booster loop at 40 or
+186 uA (schematic splitter and booster, loops opened), and noise of 1.15, 1.14
+and 1.19 fC (extracted core, other blocks schematic).
+
 .. include:: performance.rst
 
 The planted faults were caught in the same run: capid_label by logic_bench
@@ -444,9 +453,10 @@ come from the CI run of commit c1d986e.
      - 1.0 to 1.45 for a pulse read on range 0 right after 9 pC; 0.3 to 0.4
        on range 4
    * - noise
-     - 0.86 to 0.89 fC rms (.noise estimate)
+     - 1.14 to 1.19 fC rms (.noise estimate with the trim DAC's bias sinks,
+       signoff sim on b6d108d)
      - stays
-     - 0.10 (3 sigma against one range 0 bin of 26 fC)
+     - 0.13 to 0.14 (3 sigma against one range 0 bin of 26 fC)
    * - DNL
      - 0.006 to 0.032 LSB nominal (model bench's threshold runs); 0.17 to
        0.29 LSB over 10 mismatch samples at tt (dnl row)

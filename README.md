@@ -21,7 +21,7 @@ are compared, digitized and reset.
 
 ## Results
 
-The range outputs were redesigned after the last full CI record: the INT gates run from a regulated rail, each capacitor has a catch gated with its own INT switch, the handover is break-before-make, and the trim DAC's window-top copy and the range preamps were changed so that the range comparators trip at the window top. The figures below come from `signoff sim` runs of single benches at the three locked corners on the commits from 1b8bbe1 to b95f7a7 (extracted core, other blocks schematic; the model rows from the real-number model with parameters from block runs at the same corner); the carry, linearity, model and channel figures are from aa96bf0 and 73529b2, whose bank is the final one, and the stability and start-up figures from 1b8bbe1 and 8e37b07, before the last changes to the switches and clamps. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
+The range outputs were redesigned after the last full CI record: the INT gates run from a regulated rail, each capacitor has a catch gated with its own INT switch, the handover is break-before-make, and the trim DAC's window-top copy and the range preamps were changed so that the range comparators trip at the window top. The figures below come from `signoff sim` runs of single benches at the three locked corners on the commits from 1b8bbe1 to b95f7a7 (extracted core, other blocks schematic; the model rows from the real-number model with parameters from block runs at the same corner); the carry, linearity, model and channel figures are from aa96bf0 and 73529b2, whose bank is the final one, the start-up figures from 1b8bbe1 and 8e37b07, before the last changes to the switches and clamps, and the stability and noise figures from b6d108d, where the stability bench opens the booster loops at the amplifier's gate and the noise bench takes its bias from the trim DAC's mirror. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -30,18 +30,18 @@ The range outputs were redesigned after the last full CI record: the INT gates r
 | linearity (linearity.error_ratio) | at most 1 | 0.17 | 0.16 | 0.18 | met |
 | carry (carry.carry_pct), 2 pC | at most 1.5 % | 0.18 | 0.03 | 0.21 | met |
 | carry_handover (project row, same figure) | at most 1.2 % | 0.18 | 0.03 | 0.21 | met |
-| carry_stretch, stretch | at most 0.5 % | 0.18 | 0.03 | 0.21 | met, gates nothing |
+| carry_stretch, stretch | at most 0.5 % | 0.18 | 0.03 | 0.21 | met at 2 pC; missed after larger pulses (carry_sweep, and 0.92 to 1.19 % after 9 pC) |
 | carry_sweep (project row, carry.carry_ratio), stretch | at most 1 | 0.45 | 0.55 | 1.08 | missed at ff_hot, pending |
 | straddle (project row) | at most 1 | 0.27 | 0.31 | 0.14 | met |
 | signal_theft (project row, linearity.theft_fc) | at most 2 fC | 7.1 | 12.4 | 10.4 | missed, pending |
 | range_threshold (project row, range_trip) | at most 5 mV | 1.62 | 2.80 | 0.29 | met |
-| noise (.noise estimate) | at most 5 fC | 0.86 | 0.85 | 0.87 | met |
+| noise (.noise estimate, bias from the trim DAC's mirror) | at most 5 fC | 1.15 | 1.14 | 1.19 | met (b6d108d) |
 | reconstruction (model.recon_ratio), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
 | reconstruction_ladder_bin (project row), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
-| power and power_budget, whole channel | at most 0.9 and 0.88 mW | 0.877 | | | met at tt, the only corner specified |
+| power and power_budget, whole channel, over the main sequence (1.45 pC a slice on average: 27.6 pC in the 19 periods measured); the input charge adds vdd times the mean input current | at most 0.9 and 0.88 mW | 0.877 | | | met at tt, the only corner specified |
 | function_typical, function_corners, model_agreement, whole channel at tt | 0 | 0, 0, 0 | | | met at tt in that run |
 | capid_pedestal, stretch | at most 0.25 LSB | 0.049 | | | met |
-| stability (worst loop; the int rail loop) | at least 45 deg | 64.9 (93.5) | 66.0 (102.0) | 64.0 (91.2) | met |
+| stability (worst loop, a booster loop opened at the amplifier's gate; the int rail loop) | at least 45 deg | 50.8 (92.0) | 51.3 (95.9) | 50.8 (90.8) | met (b6d108d) |
 | startup (settle_us, with the int rail) | at most 10 us | 5.42 | 5.98 | 5.66 | met |
 
 A `.ci/run` on a clean clone of b95f7a7, with an empty HOME and nothing else running, ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/lipsplitcolumn.toml: 23 of 24 spec items passed at every corner, the only open one being signal_theft, which stands in signoff/pending, and all six planted faults were caught (four in the channel configuration, two in the core's). It printed 143.1 CPU minutes (28 minutes on 8 cores). The clean-clone runs of 660a35b and 3a6fa0e before it each lost one split mismatch sample to ngspice's transient operating point, which b95f7a7 mends (design notes, Operating point under the signoff compatibility mode). The datasheet's performance table (doc/performance.rst) and the plots doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png still come from the CI run of c1d986e, before the redesign, because doc/performance_table.py does not yet know the new project rows.
