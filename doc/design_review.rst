@@ -377,3 +377,10 @@ who ran schematic decks with ideal current sinks for the splitter.
      - Carry sweep on the extracted core is the measure. At ff_hot the sweep
        misses at 0.8 to 1 pC (1.95 %).
      - carry_sweep (pending)
+   * - E5
+     - Booster loops were opened outside the gain diodes; noise took ideal
+       booster bias.
+     - medium
+     - Opened at the amplifier's gate, 40 uA added: 50.8 to 51.3 deg. Trim
+       DAC bias: 1.14 to 1.19 fC.
+     - stability, noise
