@@ -445,12 +445,13 @@ come from the CI run of commit c1d986e.
      - not corrected; the sweep's pulses follow empty slices
      - 0.43 for 2 pC at ff_hot; 1.2 for 0.7 pC at ff_hot
    * - carry after a large pulse
-     - the slice after 9 pC reads 0.92 to 1.19 % of it low on range 4, which
-       stays in its window; range 0, whose output step adds a positive carry,
-       reads 28 to 39 fC low (`make front-end-lag`, extracted core); the
-       model's input_carry is -0.66 to -1.15 % over the ranges and corners
+     - the slice after 9 pC reads 0.72 to 1.07 % of it low on range 4, which
+       stays in its window, and 51 to 68 fC (0.56 to 0.76 %) low on range 0
+       (`make front-end-lag` on b6d108d, extracted core, at tt, ss_cold and
+       ff_hot); the model's input_carry is -0.66 to -1.15 % over the ranges
+       and corners
      - not corrected; the sweep's pulses follow empty slices
-     - 1.0 to 1.45 for a pulse read on range 0 right after 9 pC; 0.3 to 0.4
+     - 1.9 to 2.6 for a pulse read on range 0 right after 9 pC; 0.24 to 0.36
        on range 4
    * - noise
      - 1.14 to 1.19 fC rms (.noise estimate with the trim DAC's bias sinks,
@@ -483,16 +484,15 @@ a real chip.
 
 A pulse right after a large one reads low by about 1 % of the large pulse's
 charge, on every range alike. At the end of a large pulse the booster drives
-the unit gate bus vg below its rest level, 25 to 33 mV below it at the start
-of the next slice, with the cascode bias 29 to 55 mV above its own, and both
+the unit gate bus vg below its rest level, 25 to 39 mV below it at the start
+of the next slice, with the cascode bias 40 to 69 mV above its own, and both
 take about 50 ns to return. The charge that the units' gates and drains take
-up meanwhile (83 to 107 fC after 9 pC) is drawn from `in` by the input sink
-in place of range current. The sink's current does not move (3.56 uA at tt in a scratch copy of the
-deck with a probe on the sink),
-and the line and `in` are back at rest by then (the line holds 0.1 to
-7.8 fC). A small pulse right after 9 pC therefore reads 28 to 39 fC low on range 0, 1.0
-to 1.45 range 0 bins, against one bin allowed. After 2 pC the same term is
-about 20 fC, and range 0's own output step outweighs it. The model carries
+up meanwhile is drawn from `in` by the input sink in place of range current.
+The sink's current does not move (3.56 uA at tt in a scratch copy of the
+deck with a probe on the sink), and `in` is back within 0.13 to 0.78 mV of
+rest by then. A small pulse right after 9 pC therefore reads 51 to 68 fC
+low on range 0 (`make front-end-lag` on b6d108d at tt, ss_cold and ff_hot),
+1.9 to 2.6 range 0 bins, against one bin allowed. The model carries
 the term as input_carry, so a reconstruction that knows the previous slice's
 charge can take most of it out. The one in this datasheet does not. Near the overload of range 0 the carry alone exceeds the
 allowance at ff_hot, which is the missed carry_sweep row. doc/dnl.png shows

@@ -30,7 +30,7 @@ The range outputs were redesigned after the last full CI record: the INT gates r
 | linearity (linearity.error_ratio) | at most 1 | 0.17 | 0.16 | 0.18 | met |
 | carry (carry.carry_pct), 2 pC | at most 1.5 % | 0.18 | 0.03 | 0.21 | met |
 | carry_handover (project row, same figure) | at most 1.2 % | 0.18 | 0.03 | 0.21 | met |
-| carry_stretch, stretch | at most 0.5 % | 0.18 | 0.03 | 0.21 | met at 2 pC; missed after larger pulses (carry_sweep, and 0.92 to 1.19 % after 9 pC) |
+| carry_stretch, stretch | at most 0.5 % | 0.18 | 0.03 | 0.21 | met at 2 pC; missed after larger pulses (carry_sweep, and 0.72 to 1.07 % after 9 pC, make front-end-lag on b6d108d) |
 | carry_sweep (project row, carry.carry_ratio), stretch | at most 1 | 0.45 | 0.55 | 1.08 | missed at ff_hot, pending |
 | straddle (project row) | at most 1 | 0.27 | 0.31 | 0.14 | met |
 | signal_theft (project row, linearity.theft_fc) | at most 2 fC | 7.1 | 12.4 | 10.4 | missed, pending |
