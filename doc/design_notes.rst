@@ -75,6 +75,17 @@ Charge reaches the capacitors late
    showed. The bench's flat top is 9 ns between 1 ns ramps, so the pulse is
    10 ns wide at half height, as the 50 ns pulses of the other benches are.
 
+Booster loops opened outside the gain diodes
+   The stability bench broke the booster loops at the unit gate bus, so the
+   loop through the two gain diodes stayed closed and the bench saw 2.4 of a
+   loop gain of 14.7 at full scale (64.0 to 66.0 deg). Fix: the loops open at
+   the amplifier's gate, with a point at 40 uA; 50.8 to 51.3 deg (b6d108d).
+
+Noise bench with ideal booster bias
+   Ideal sources fed ib_core and ib_bank, so the trim DAC sink's noise, copied
+   30 times by the booster's load mirror, was missing (0.86 to 0.87 fC). Fix:
+   the bias comes from the trim DAC's mirror; 1.14 to 1.19 fC (b6d108d).
+
 Bias
 ----
 

@@ -35,13 +35,13 @@ The range outputs were redesigned after the last full CI record: the INT gates r
 | straddle (project row) | at most 1 | 0.27 | 0.31 | 0.14 | met |
 | signal_theft (project row, linearity.theft_fc) | at most 2 fC | 7.1 | 12.4 | 10.4 | missed, pending |
 | range_threshold (project row, range_trip) | at most 5 mV | 1.62 | 2.80 | 0.29 | met |
-| noise (.noise estimate, bias from the trim DAC's mirror) | at most 5 fC | 1.15 | 1.14 | 1.19 | met (b6d108d) |
+| noise (.noise estimate, bias from the trim DAC's mirror; extracted core, other blocks schematic) | at most 5 fC | 1.15 | 1.14 | 1.19 | met (signoff sim on b6d108d) |
 | reconstruction (model.recon_ratio), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
 | reconstruction_ladder_bin (project row), model | at most 1 | 0.82 | 0.85 | 0.80 | met |
 | power and power_budget, whole channel, over the main sequence (1.45 pC a slice on average: 27.6 pC in the 19 periods measured); the input charge adds vdd times the mean input current | at most 0.9 and 0.88 mW | 0.877 | | | met at tt, the only corner specified |
 | function_typical, function_corners, model_agreement, whole channel at tt | 0 | 0, 0, 0 | | | met at tt in that run |
 | capid_pedestal, stretch | at most 0.25 LSB | 0.049 | | | met |
-| stability (worst loop, a booster loop opened at the amplifier's gate; the int rail loop) | at least 45 deg | 50.8 (92.0) | 51.3 (95.9) | 50.8 (90.8) | met (b6d108d) |
+| stability (worst loop, a booster loop opened at the amplifier's gate; the int rail loop; schematic) | at least 45 deg | 50.8 (92.0) | 51.3 (95.9) | 50.8 (90.8) | met (signoff sim on b6d108d) |
 | startup (settle_us, with the int rail) | at most 10 us | 5.42 | 5.98 | 5.66 | met |
 
 A `.ci/run` on a clean clone of b95f7a7, with an empty HOME and nothing else running, ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/lipsplitcolumn.toml: 23 of 24 spec items passed at every corner, the only open one being signal_theft, which stands in signoff/pending, and all six planted faults were caught (four in the channel configuration, two in the core's). It printed 143.1 CPU minutes (28 minutes on 8 cores). The clean-clone runs of 660a35b and 3a6fa0e before it each lost one split mismatch sample to ngspice's transient operating point, which b95f7a7 mends (design notes, Operating point under the signoff compatibility mode). The datasheet's performance table (doc/performance.rst) and the plots doc/model_transfer.png, doc/reconstruction_error.png and doc/dnl.png still come from the CI run of c1d986e, before the redesign, because doc/performance_table.py does not yet know the new project rows.
